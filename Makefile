@@ -1,0 +1,30 @@
+DATA_PARAMS = .param data_start=100n bit_time=0.8n data_seed=1 data_bits=825 i_high=10u edge_time=100p
+
+.PHONY: burst test unit signoff corners plots
+
+# MAIN JOB
+burst:
+	signoff sim signoff/hemrx.toml burst --corner tt --out build/burst
+
+# CI
+test: unit signoff
+
+unit:
+	tclsh tests/run.tcl
+
+signoff:
+	@status=0; signoff run signoff/hemrx.toml || status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# Outside CI: the ac bench at the five corners
+corners:
+	signoff sim signoff/hemrx.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/corners
+
+# GENERATED
+bench/burst_data.inc: scripts/prbs7.tcl Makefile
+	tclsh scripts/prbs7.tcl "$(DATA_PARAMS)" $@
+
+# Outside CI: plots for the documents, from one run of each bench at tt
+plots:
+	signoff sim signoff/hemrx.toml ac burst --corner tt --samples 0 --out build/plots
+	tclsh scripts/plots.tcl build/plots

@@ -1,0 +1,51 @@
+* HEMRX bias start-up, from enable and from a supply ramp with enable high
+.include ../ip/hemrx.spice
+
+.param ramp_end=20n
+.param enable_at=300n
+.param enable_edge=100p
+
+xdut vdd 0 iin en q1 q0 outp outn hemrx
+vdd vdd 0 pwl(0 0 {ramp_end} {vdd})
+
+* PHOTODIODE, DARK
+cpd iin vdd 150f
+
+* ENABLE: a late edge, or rising with the supply
+ven enx 0 pwl(0 0 {enable_at} 0 {enable_at + enable_edge} {vdd})
+ren enx en 1k
+vq1 q1x 0 {vdd}
+rq1 q1x q1 1k
+vq0 q0x 0 0
+rq0 q0x q0 1k
+
+* CDR INPUT
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+.save i(vdd) v(vdd)
+
+.control
+* enable after the supply has settled
+tran 0.2n 500n
+let idd = -i(vdd)
+meas tran idd_final avg idd from=450n to=500n
+let idd_mark = 0.9 * idd_final
+meas tran t_start when idd=idd_mark rise=1 from=300n
+let start_ns = (t_start - 300.05e-9) * 1e9
+print start_ns
+
+* supply ramp with enable already high
+alterparam enable_at=0
+alterparam enable_edge=20n
+reset
+tran 0.2n 300n
+let idd = -i(vdd)
+meas tran idd_final avg idd from=250n to=300n
+let idd_mark = 0.9 * idd_final
+meas tran t_start when idd=idd_mark rise=last
+let start_ns = (t_start - 18e-9) * 1e9
+print start_ns
+.endc
+
+.end

@@ -1,0 +1,129 @@
+.subckt offset_loop vdd vss senp senn vtia vref ib enb
+
+* SENSE LOW-PASS
+XRsensep senp filtp vss rsil w=0.5u l=356u b=0 ; 5 kOhm, buffer sees the near end only
+XRsensen senn filtn vss rsil w=0.5u l=356u b=0 ; matches XRsensep
+XCshuntp filtp vss cap_cmim w=11u l=11u ; with the pair gate, sense pole near 50 MHz
+XCshuntn filtn vss cap_cmim w=11u l=11u ; matches XCshuntp
+
+* LOCAL ENABLE
+XMenp en enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; minimum inverter
+XMenn en enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; minimum inverter
+
+* REFERENCE MIRROR
+* Tail and fold run at ten times their current from enable to the end of the fast phase. The mirror
+* gates then charge within the preset and the mirror poles stay clear of the fast-phase crossover.
+XMref ib ib vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; four 5 uA units
+XMtail tail ib vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 5 uA pair tail
+XMtailboost tailboost ib vss vss sg13_lv_nmos w=18u l=2u ng=9 as=5.4p ad=5.4p ps=36.6u pd=36.6u ; boost, tail times 10 until the fast phase ends
+XMtailswitch tail endb tailboost vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 45 uA at a few mV
+XMfoldleg pbias ib vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; 20 uA, so pbias settles within the preset
+XMpbias pbias pbias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.6p ad=3.6p ps=24.6u pd=24.6u ; short for a small gate, 5 uA in each fold source
+XMpbiasoff pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; parks the PMOS gates at vdd in power-down
+
+* INPUT PAIR
+XMinp foldp filtp tail vss sg13_lv_nmos w=20u l=4u ng=5 as=6p ad=6p ps=40.6u pd=40.6u ; 80 um2 for matching, its gate is most of the sense capacitance
+XMinn foldn filtn tail vss sg13_lv_nmos w=20u l=4u ng=5 as=6p ad=6p ps=40.6u pd=40.6u ; matches XMinp
+
+* FOLD
+* The pair drains are held high in power-down. Otherwise the pair starts in triode and its channel
+* charge delays start-up by about 300 ns.
+XMfoldholdp foldp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; holds the pair drain high in power-down
+XMfoldholdn foldn en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; matches XMfoldholdp
+XMfoldp foldp pbias vdd vdd sg13_lv_pmos w=12u l=4u ng=2 as=3.6p ad=3.6p ps=24.6u pd=24.6u ; twice the side current, 48 um2 for matching
+XMfoldn foldn pbias vdd vdd sg13_lv_pmos w=12u l=4u ng=2 as=3.6p ad=3.6p ps=24.6u pd=24.6u ; matches XMfoldp
+XMfoldboostp foldboostp pbias vdd vdd sg13_lv_pmos w=27u l=1u ng=9 as=8.1p ad=8.1p ps=54.6u pd=54.6u ; boost, fold times 10
+XMfoldboostn foldboostn pbias vdd vdd sg13_lv_pmos w=27u l=1u ng=9 as=8.1p ad=8.1p ps=54.6u pd=54.6u ; matches XMfoldboostp
+XMfoldswitchp foldp end foldboostp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 45 uA at a few mV
+XMfoldswitchn foldn end foldboostn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; matches XMfoldswitchp
+* The cascode gate hangs from vdd because the pair source follows the sense common mode,
+* which sits 0.15 V below vdd. A gate referred to ground put the pair in triode at 1.32 V.
+XMcascodep mirrorp foldgate foldp vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u ; holds the pair drain about 0.3 V below vdd
+XMcascoden mirrorn foldgate foldn vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.8p ad=4.8p ps=32.6u pd=32.6u ; matches XMcascodep
+XMfoldgatediode foldgate foldgate vdd vdd sg13_lv_pmos w=0.5u l=3u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; narrow and long, gate about 0.7 V below vdd
+XMfoldgateswitch foldgate en foldgatesink vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; opens the bias in power-down
+XMfoldgatesink foldgatesink ib vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; 1.25 uA
+XMfoldgateoff foldgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; turns the cascodes off in power-down
+XMdiodep mirrorp mirrorp vss vss sg13_lv_nmos w=8u l=8u ng=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; eight 1 x 8 um units, 45 fF each
+XMdioden mirrorn mirrorn vss vss sg13_lv_nmos w=8u l=8u ng=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; matches XMdiodep
+
+* OUTPUT
+* The outputs park on vtia for about 45 ns after the boost ends, so the settling of the mirrors does
+* not reach C_int. pgate has no power-down pull-up, so it starts near its working point.
+XMpull pullsource mirrorp vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; two units, the ratio 2/8 sets Gm
+XMpullcascode pulldrain cascode pullsource vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6p ad=6p ps=40.6u pd=40.6u ; halo devices have a low output resistance even when long
+XMpullswitch vref parkb pulldrain vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; output to vref
+XMpullpark vtia park pulldrain vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; output to vtia while the boost settles
+XMcopy copysource mirrorn vss vss sg13_lv_nmos w=4u l=8u ng=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; four units, same drain voltage as XMpull
+XMcopycascode pgate cascode copysource vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6p ad=6p ps=40.6u pd=40.6u ; matches XMpullcascode
+XMcascodefeed cascode pbias vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u ; 1.25 uA
+XMcascodebias cascode cascode vss vss sg13_lv_nmos w=0.5u l=12u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; about 0.6 V, keeps the legs saturated at 10 times the current
+XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=8u l=3u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; four 2 x 3 um units
+XMpush pushdrain pgate vdd vdd sg13_lv_pmos w=4u l=3u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; two PMOS units, match the XMpdiode fingers
+XMpushswitch vref park pushdrain vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; output to vref
+XMpushpark vtia parkb pushdrain vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; output to vtia while the boost settles
+
+* INTEGRATOR
+* XRzero puts a zero near the fast-phase crossover to cover the mirror poles. The preset
+* switches drive store, so it stays out of the preset RC.
+XRzero vref store vss rsil w=0.5u l=125u b=0 ; 1.75 kOhm, zero near 11 MHz
+XCint store vss cap_cmim w=73.5u l=73.5u ; 8.1 pF, tau near 70 ns with the chain's gain of about 11
+
+* TIMERS
+XMtimeref tbias ib vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; one unit, timers start only once ib is there
+XMtbias tbias tbias vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; timer reference
+XMtbiasoff tbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; parks the timer gates at vdd in power-down
+XMtimea rampa tbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 2.5 uA into XCtimea
+XMtimeb rampb tbias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 2.5 uA into XCtimeb
+XMreseta rampa enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; empties the timer in power-down
+XMresetb rampb weakb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; holds the second timer until the preset ends
+XCtimea rampa vss cap_cmim w=9.7u l=9.7u ; 65 ns preset
+XCtimeb rampb vss cap_cmim w=18.5u l=18.5u ; 100 ns fast phase, then the park
+
+* PHASE DETECTORS
+XMearlyn strongb rampa vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; strong NMOS, trips near 0.45 V
+XMearlyp strongb rampa vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; weak PMOS
+XMstrongn strong strongb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; minimum inverter
+XMstrongp strong strongb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; minimum inverter
+XMlaten weakb rampa vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; weak NMOS, trips near 0.8 V
+XMlatep weakb rampa vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; strong PMOS
+XMweakn weak weakb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; minimum inverter
+XMweakp weak weakb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; minimum inverter
+XMendn endb rampb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; trips near 0.5 V, ends the fast phase
+XMendp endb rampb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; weaker PMOS
+XMendn2 end endb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; minimum inverter
+XMendp2 end endb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; minimum inverter
+XMsettlen settleb rampb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; weak NMOS, trips near 0.75 V, ends the park
+XMsettlep settleb rampb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; strong PMOS
+XMsettlen2 settle settleb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; minimum inverter
+XMsettlep2 settle settleb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; minimum inverter
+
+* PARK
+XMparkn1 park endb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; park is end and not settle
+XMparkn2 park settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; NOR gate
+XMparkp1 parkmid endb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; NOR gate
+XMparkp2 park settle parkmid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; NOR gate
+XMparkbn parkb park vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; minimum inverter
+XMparkbp parkb park vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; minimum inverter
+
+* PRESET SWITCHES
+XMpresetn vtia strongb store vss sg13_lv_nmos w=32u l=0.13u ng=16 as=9.6p ad=9.6p ps=64.6u pd=64.6u ; wide because both halves have little overdrive at 0.68 V
+XMpresetp vtia strong store vdd sg13_lv_pmos w=64u l=0.13u ng=32 as=19.2p ad=19.2p ps=128.6u pd=128.6u ; about 200 ohm with XMpresetn
+XRweak vtia weakmid vss rsil w=0.5u l=100u b=0 ; 1.4 kOhm, with C_int 15 to 20 ns
+XMweakswn weakmid weakb store vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.8p ad=4.8p ps=32.6u pd=32.6u ; wide, so XRweak sets the RC
+XMweakswp weakmid weak store vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=9.6p ad=9.6p ps=64.6u pd=64.6u ; wide, so XRweak sets the RC
+
+* WIRES
+Cw_filtp filtp vss 5f ; wire
+Cw_filtn filtn vss 5f ; wire
+Cw_foldp foldp vss 3f ; wire
+Cw_foldn foldn vss 3f ; wire
+Cw_mirrorp mirrorp vss 3f ; wire
+Cw_mirrorn mirrorn vss 3f ; wire
+Cw_pgate pgate vss 2f ; wire
+Cw_vref vref vss 5f ; wire
+Cw_store store vss 5f ; wire
+Cw_tail tail vss 2f ; wire
+Cw_rampa rampa vss 2f ; wire
+Cw_rampb rampb vss 2f ; wire
+.ends
