@@ -3,6 +3,8 @@
 .param fast_hold=0
 
 * RECEIVER WITH THE OFFSET LOOP OPENED AT VREF
+* The cells are wired as in ip/hemrx.spice, which has no node to open, so a change there must be
+* made here too.
 xbias vdd 0 en enb ib_tia ib_lim1 ib_lim2 ib_buf ib_loop bias
 xtia vdd 0 iin vtia ib_tia enb tia
 xlim1 vdd 0 vtia vref_in lim1p lim1n ib_lim1 q1 q0 limiter1
@@ -15,6 +17,7 @@ cw_lim1p lim1p 0 3f
 cw_lim1n lim1n 0 3f
 cw_lim2p lim2p 0 3f
 cw_lim2n lim2n 0 3f
+cw_enb enb 0 5f
 vdd vdd 0 {vdd}
 
 * The fast phase is held by tying the second timer's ramp to ground.

@@ -76,6 +76,9 @@ Offset loop
   source follows the sense common mode up with vdd, so the pair had 13 mV across it. The cascode's
   gate now hangs from vdd on a long PMOS diode, and the pair keeps 0.21 V there.
 
+- Still open: the fast phase's Gm is 3.4 times the normal one (offset_loop bench), not four. The
+  long PMOS diode that sets the cascode gate squeezes the boosted fold sources. A wider diode gives
+  3.8 times but leaves less drain margin at ff.
 - Still open: when the fast phase's current boost ends, the integrator's mirrors settle to a tenth
   of their current and pull the output offset from about -7 mV back to -19 mV over 45 ns at tt. The
   park on vtia only delays it, and without the park the offset goes to +25 mV. This sets the 353 ns

@@ -9,12 +9,7 @@ namespace eval eye {
 
 # WAVEFORM INPUT
 proc eye::read_wave {path} {
-    if {![file readable $path]} {
-        error "eye: cannot read waveform $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [prbs7::read_text $path waveform]
     set times {}
     set values {}
     set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}

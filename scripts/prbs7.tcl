@@ -17,14 +17,20 @@ proc prbs7::bits {seed count} {
     return $bits
 }
 
-# Read the .param line of a data include: data_start, bit_time, data_seed, data_bits, edge_time
-proc prbs7::read_params {path} {
+# Whole text of a file, or an error that names it
+proc prbs7::read_text {path what} {
     if {![file readable $path]} {
-        error "prbs7: cannot read $path"
+        error "cannot read $what $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Read the .param line of a data include: data_start, bit_time, data_seed, data_bits, edge_time
+proc prbs7::read_params {path} {
+    set text [prbs7::read_text $path "pattern parameters"]
     set params {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.param\s+(.*)$} $line -> rest]} {

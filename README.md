@@ -23,8 +23,8 @@ NMOS follower through a switched rsil string (the Q setting) and helped by a PMO
 is pseudo-differential with grounded sources, a third of the TIA's gain device, so its current
 follows the TIA by current density. The offset loop senses the buffer outputs through an rsil and
 cap_cmim low-pass and integrates their difference onto vref, limiter1's reference gate. On enable
-it presets vref to vtia, runs a timed fast phase at four times its Gm, and then settles at its
-normal time constant. The bias block is a self-biased core with a start-up branch and power-down.
+it presets vref to vtia, runs a timed fast phase at about 3.4 times its Gm (four is the
+four), and then settles at its normal time constant. The bias block is a self-biased core with a start-up branch and power-down.
 
 ## Pins
 
