@@ -24,7 +24,8 @@ is pseudo-differential with grounded sources, a third of the TIA's gain device, 
 follows the TIA by current density. The offset loop senses the buffer outputs through an rsil and
 cap_cmim low-pass and integrates their difference onto vref, limiter1's reference gate. On enable
 it presets vref to vtia, runs a timed fast phase at about 3.4 times its Gm (four is the
-four), and then settles at its normal time constant. The bias block is a self-biased core with a start-up branch and power-down.
+target), and then settles at its normal time constant. The bias block is a self-biased core with
+a start-up branch and power-down.
 
 ## Pins
 
