@@ -78,9 +78,12 @@ the run that covers it. Where a run is not built yet, the case is on the pending
        chain roughly halves the loop gain, which pushes wake-up past 500 ns. Eight samples rarely
        hold a three-sigma integrator.
      - high
-     - Still open. The first cut confirms the case: the settled offset at tt is -3.6 mV with no
-       mismatch, about -2.6 mV of it from PRBS7's imbalance, and the integrator's sigma is about
-       1.5 mV. Five of the sixteen mismatch samples end between -5.1 and -5.9 mV. The integrator's
-       sigma is to be brought to 0.5 mV, the fast phase lengthened on the time constant with data
-       present, and a wake-up run with a three-sigma integrator offset added.
+     - Still open. The budget part holds in ``signoff run`` (burst bench): the settled offset at tt
+       is -3.6 mV with no mismatch, about -2.6 mV of it from PRBS7's imbalance (0.66 V between the levels over 254), and five of the
+       sixteen mismatch samples end between -5.1 and -5.9 mV. The integrator's sigma is about 1.5 mV,
+       from 60 samples of a mismatch deck on the offset_loop cell that is not kept in the project.
+       The loop-gain part did not show at tt, where the settling time constant with data present is
+       58 ns against the small-signal 68 ns. The integrator's sigma is to be brought to 0.5 mV, the
+       fast phase set on the time constant with data present, and a wake-up run with a three-sigma
+       integrator offset added.
      - burst bench (settling with data, final offset), pending list.
