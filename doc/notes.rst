@@ -3,17 +3,18 @@ Design notes
 
 Each entry is a failure met while bringing up the first transistor cut at the typical corner,
 with its cause and the fix that went in. Figures are schematic, from ``signoff sim`` runs of the
-named bench at tt.
+named bench, at tt unless a corner is named. Figures from scratch decks that are not kept in the
+project say so.
 
 TIA
 ---
 
-- Bandwidth was 1.33 GHz (tia bench) with only the mirror's own gate capacitance on the load gate. The load
-  PMOS's Cgd couples vtia into that gate and cuts the loop gain near 1 GHz. A 2 pF cap_cmim from
-  the load gate to vdd fixed it (1.71 GHz with 18 fingers).
+- Bandwidth was 1.33 GHz (tia bench) with only the mirror's own gate capacitance on the load gate.
+  The load PMOS's Cgd couples vtia into that gate and cuts the loop gain near 1 GHz. A 2 pF cap_cmim
+  from the load gate to vdd fixed it (1.71 GHz with 18 fingers).
 - With an 18-finger gain device the bandwidth stopped at 1.71 GHz. Rf times Cgd (3.5 kOhm x 15 fF)
-  dominated the first time constant. We went to 12 fingers (Cgd 10.4 fF), which gives 1.84 GHz
-  (tia bench). limiter1's pair followed to 4 fingers a side to keep the current density.
+  dominated the first time constant. We went to 12 fingers (Cgd 10.4 fF), which gives 1.84 GHz (tia
+  bench). limiter1's pair followed to 4 fingers a side to keep the current density.
 - A double injection at the gain device's gate gave a wrong loop gain, because Cgd bridges the
   break. The TIA's phase margin is taken from the closed-loop damping instead, which on a linear
   model of the stage reads 5 to 15 degrees below the gain device's return ratio.
@@ -21,69 +22,72 @@ TIA
 Bias
 ----
 
-- The core gave 45 uA with a 3.5 kOhm resistor (bias bench). It runs in moderate inversion, where the current
-  goes as 1/R squared rather than ln(K)/R. The resistor is 6.4 kOhm for 20 uA.
+- The core gave 45 uA with a 3.5 kOhm resistor (bias bench). It runs in moderate inversion, where
+  the current goes as 1/R squared rather than ln(K)/R. The resistor is 6.4 kOhm for 20 uA.
 
 Limiters
 --------
 
-- A long bleed (L = 0.3 um, 70 to 80 um wide) added about 40 fF to each output and cut the
-  bandwidth to between 1.4 and 2.9 GHz (limiter benches). The bleed is now 36 um at L = 0.13 um.
-- limiter2's tail gave 0.91 mA (limiter2 bench) at 0.26 V across it, from channel-length modulation. It has 110
-  fingers in place of 100.
+- A long bleed (L = 0.3 um, 70 to 80 um wide) added about 40 fF to each output and cut the bandwidth
+  to between 1.4 and 2.9 GHz (limiter benches). The bleed is now 36 um at L = 0.13 um.
+- limiter2's tail gave 0.91 mA (limiter2 bench) at 0.26 V across it, from channel-length modulation.
+  It has 110 fingers in place of 100.
 - Still open: a PMOS bleed at 0.24 V Vsd has a current over gds of only about 0.8 V, so the stage
-  gain stays near 3.3 and the bleed's drain capacitance holds the bandwidth near 3 GHz. The active
+  gain stays near 3 and the bleed's drain capacitance holds the bandwidth near 3 GHz. The active
   inductor is then a small part of the load conductance, and the Q setting moves the peaking by less
-  than 0.1 dB (limiter benches: gain 2.8 and 3.2, bandwidth 3.1 to 3.3 GHz). A rework that switched capacitance at node g in place of Rq gave 0.7 dB of range but
-  left feedback-resistance Q control, which the specification names, so it was not taken.
+  than 0.1 dB (limiter benches: gain 2.8 and 3.2, bandwidth 3.1 to 3.3 GHz). A rework that switched
+  capacitance at node g in place of Rq gave 0.7 dB of range (limiter benches on a scratch copy, not
+  kept) but left feedback-resistance Q control, which the specification names, so it was not taken.
 
 Buffer
 ------
 
-- Gain was 1.35 with a 32 um pair, because velocity saturation holds gm/I near 9 per volt. The pair
-  is 48 um with 265 Ohm loads (gain 1.59, buffer bench).
-- The outputs differed by 7 mV (buffer bench) from unequal load lengths (74 and 70 um). Both are 74 um.
+- Gain was 1.35 (buffer bench) with a 32 um pair, because velocity saturation holds gm/I near 9 per
+  volt. The pair is 48 um with 265 Ohm loads (gain 1.59, buffer bench).
+- The outputs differed by 7 mV (buffer bench) from unequal load lengths (74 and 70 um). Both are 74
+  um.
 
 Offset loop
 -----------
 
-- The weak-inversion pair sat in triode at the 1.05 V input common mode with its drains held low.
-  A PMOS cascode fold, its gate set by a diode at the reference's current density, fixed it.
-- The integrator's offset moved 12 mV per volt of vref (offset_loop bench), because halo NMOS legs have a low output
-  resistance even at L = 8 um. NMOS cascodes on the pull and copy legs fixed it.
-- Start-up took 300 ns (offset_loop bench) because the pair started in triode and the fold had to charge its channel.
-  The pair drains are now held at vdd in power-down.
-- Power-down drew 29 uA (offset_loop bench) where the cascode-gate pull-up fought its diode. A switch now opens the
-  diode in power-down.
-- pbias took about 500 ns to settle (offset_loop bench), since large fold gates hung on a 5 uA diode. A short 20 uA
-  PMOS diode and small boost legs fixed it.
+- The weak-inversion pair sat in triode at the 1.05 V input common mode with its drains held low. A
+  PMOS cascode fold, its gate set by a diode at the reference's current density, fixed it.
+- The integrator's offset moved 12 mV per volt of vref (offset_loop bench), because halo NMOS legs
+  have a low output resistance even at L = 8 um. NMOS cascodes on the pull and copy legs fixed it.
+- Start-up took 300 ns (offset_loop bench) because the pair started in triode and the fold had to
+  charge its channel. The pair drains are now held at vdd in power-down.
+- Power-down drew 29 uA (offset_loop bench) where the cascode-gate pull-up fought its diode. A
+  switch now opens the diode in power-down.
+- pbias took about 500 ns to settle (offset_loop bench), since large fold gates hung on a 5 uA
+  diode. A short 20 uA PMOS diode and small boost legs fixed it.
 - Switching output legs for the fast phase left almost no phase margin, because the mirror poles
-  (about 8 MHz) sat at the fast crossover (offset_loop bench). The fast phase now raises the tail and fold currents
-  tenfold, which moves the mirror poles with it.
-- The end of the boost kicked vref by 2 to 3 mV (offset_loop bench), because the push path has one more mirror pole
-  than the pull path. The outputs park on vtia for about 45 ns after the boost.
+  (about 8 MHz) sat at the fast crossover (offset_loop bench). The fast phase now raises the tail
+  and fold currents tenfold, which moves the mirror poles with it.
+- The end of the boost kicked vref by 2 to 3 mV (offset_loop bench), because the push path has one
+  more mirror pole than the pull path. The outputs park on vtia for about 45 ns after the boost.
 - The preset switches were kilohm-scale at 0.68 V, where both halves have little overdrive, so vref
-  trailed vtia by 17 mV when the strong part ended (offset_loop bench). Both switches are four times wider.
+  trailed vtia by 17 mV when the strong part ended (offset_loop bench). Both switches are four times
+  wider.
 - In the receiver the chain's DC gain from vref to the output is about 11, half of the estimate, so
-  tau came out at 157 ns (ac bench). The pull and push legs went to two units each and C_int to
-  8.7 pF, for 81.6 ns.
-- The loop's phase margin was then 60.7 degrees in the normal phase and 39 degrees in the fast
-  phase (stability bench), because the mirror poles near 11 MHz sit close to the fast phase's
-  crossover. A 1.75 kOhm rsil in series with C_int puts a zero near 11 MHz, which gives 73 and 67
-  degrees. The preset switches drive the capacitor's own node, so the zero resistor stays out of
-  the preset RC, which otherwise left 26 mV of data ripple on vref.
-- At ff_cold the Gm fell to 2.6 uS (offset_loop bench at ff_cold). The fold cascode's gate was referred to ground while the pair's
-  source follows the sense common mode up with vdd, so the pair had 13 mV across it. The cascode's
-  gate now hangs from vdd on a long PMOS diode, and the pair keeps 0.21 V there.
-
+  tau came out at 157 ns (ac bench). The pull and push legs went to two units each and C_int to 8.7
+  pF, for 81.6 ns.
+- The loop's phase margin was then 60.7 degrees in the normal phase and 39 degrees in the fast phase
+  (stability bench), because the mirror poles near 11 MHz sit close to the fast phase's crossover. A
+  1.75 kOhm rsil in series with C_int puts a zero near 11 MHz, which gives 73 and 67 degrees. The
+  preset switches drive the capacitor's own node, so the zero resistor stays out of the preset RC,
+  which otherwise left 26 mV of data ripple on vref.
+- At ff_cold the Gm fell to 2.6 uS (offset_loop bench at ff_cold). The fold cascode's gate was
+  referred to ground while the pair's source follows the sense common mode up with vdd, so the pair
+  had 13 mV across it. The cascode's gate now hangs from vdd on a long PMOS diode, and the pair
+  keeps 0.21 V there.
 - Still open: the fast phase's Gm is 3.4 times the normal one (offset_loop bench), not four. The
   long PMOS diode that sets the cascode gate squeezes the boosted fold sources. A wider diode gives
   3.8 times but leaves less drain margin at ff (offset_loop bench).
 - Still open: when the fast phase's current boost ends, the integrator's mirrors settle to a tenth
   of their current and pull the output offset from about -7 mV back to -19 mV over 45 ns at tt. The
-  park on vtia only delays it, and without the park the offset goes to +25 mV (burst bench at tt,
-  offsets read with scripts/eye.tcl). This sets the 353 ns
-  wake-up at tt, where ss_hot wakes in 278 ns.
+  park on vtia only delays it, and without the park the offset goes to +25 mV (burst bench at tt on
+  a scratch copy without the park, not kept, offsets read with scripts/eye.tcl). This sets the 353
+  ns wake-up at tt, where ss_hot wakes in 278 ns (signoff run).
 
 Benches
 -------
