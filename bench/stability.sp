@@ -3,25 +3,12 @@
 .param fast_hold=0
 
 * RECEIVER WITH THE OFFSET LOOP OPENED AT VREF
-* The cells are wired as in ip/hemrx.spice, which has no node to open, so a change there must be
-* made here too.
-xbias vdd 0 en enb ib_tia ib_lim1 ib_lim2 ib_buf ib_loop bias
-xtia vdd 0 iin vtia ib_tia enb tia
-xlim1 vdd 0 vtia vref_in lim1p lim1n ib_lim1 q1 q0 limiter1
-xlim2 vdd 0 lim1n lim1p lim2p lim2n ib_lim2 q1 q0 limiter2
-xbuf vdd 0 lim2p lim2n outp outn ib_buf buffer
-xloop vdd 0 outn outp vtia vref ib_loop enb offset_loop
-cw_vtia vtia 0 4f
-cw_vref vref 0 3f
-cw_lim1p lim1p 0 3f
-cw_lim1n lim1n 0 3f
-cw_lim2p lim2p 0 3f
-cw_lim2n lim2n 0 3f
-cw_enb enb 0 5f
+.include ../ip/hemrx.spice
+xdut vdd vdd vdd vdd vdd vdd 0 iin en q1 q0 outp outn vref vref_in hemrx_core
 vdd vdd 0 {vdd}
 
 * The fast phase is held by tying the second timer's ramp to ground.
-rfast xloop.rampb 0 {1 + 1e15 * (1 - fast_hold)}
+rfast xdut.xloop.rampb 0 {1 + 1e15 * (1 - fast_hold)}
 
 * Injection for the loop gain. It is a short at DC, so the loop sets its own operating point.
 vbreak vref_in vref dc 0 ac 0
