@@ -1,9 +1,11 @@
 * HEMRX stability: TIA loop, offset loop in both phases, ringing at Q setting 3
+.include ../ip/hemrx.spice
 .param q_low=0
 .param fast_hold=0
+.param closed=1
+.param vref_hold=0.65
 
 * RECEIVER WITH THE OFFSET LOOP OPENED AT VREF
-.include ../ip/hemrx.spice
 xdut vdd vdd vdd vdd vdd vdd 0 iin en q1 q0 outp outn vref vref_in hemrx_core
 vdd vdd 0 {vdd}
 
@@ -11,7 +13,11 @@ vdd vdd 0 {vdd}
 rfast xdut.xloop.rampb 0 {1 + 1e15 * (1 - fast_hold)}
 
 * Injection for the loop gain. It is a short at DC, so the loop sets its own operating point.
-vbreak vref_in vref dc 0 ac 0
+* For the step, vref_in is held at the loop's operating level instead, so the loop stays still.
+vbreak vref_in vref_link dc 0 ac 0
+rlink vref_link vref {1m + 1e15 * (1 - closed)}
+vhold hold 0 {vref_hold}
+rhold hold vref_link {1m + 1e15 * closed}
 
 * PHOTODIODE WITH ITS MEAN CURRENT, AND A 1 UA STEP AT 20 NS
 cpd iin vdd 150f
@@ -29,13 +35,16 @@ rq0 q0x q0 1k
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-.save v(vtia) v(vref) v(vref_in) v(outp) v(outn)
+.save v(xdut.vtia) v(vref) v(vref_in) v(outp) v(outn)
 
 .control
 * TIA loop: closed-loop Q read where the phase has turned by 90 degrees, then the phase margin
 * of the equivalent two-pole loop
+op
+let vref_level = v(vref)
+set vref_text = "$&vref_level"
 ac dec 40 1meg 50g
-let tia = v(vtia)
+let tia = v(xdut.vtia)
 let tia_phase = cph(tia) - cph(tia)[0]
 let quarter = -pi / 2
 meas ac f_quarter when tia_phase=quarter
@@ -48,6 +57,7 @@ let tia_pm_deg = atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2)) * 180 
 print tia_pm_deg
 
 * OFFSET LOOP, NORMAL PHASE
+* The closed loop rises above the open chain by 1/|1 + T|, which is largest near the crossover.
 alter ipd acmag=0
 alter vbreak acmag=1
 ac dec 40 1k 10g
@@ -57,7 +67,8 @@ let loop_phase = cph(loop_gain) * 180 / pi
 meas ac f_unity when loop_db=0 fall=1
 meas ac phase_unity find loop_phase at=f_unity
 let loop_pm_deg = 180 + phase_unity
-print loop_pm_deg
+let loop_peak_db = vecmax(-db(1 + loop_gain))
+print loop_pm_deg loop_peak_db
 
 * OFFSET LOOP, FAST PHASE
 alterparam fast_hold=1
@@ -71,24 +82,26 @@ let loop_phase = cph(loop_gain) * 180 / pi
 meas ac f_unity_fast when loop_db=0 fall=1
 meas ac phase_unity_fast find loop_phase at=f_unity_fast
 let loop_pm_deg = 180 + phase_unity_fast
-print loop_pm_deg
+let loop_peak_db = vecmax(-db(1 + loop_gain))
+print loop_pm_deg loop_peak_db
 
 * RINGING AT Q SETTING 3
+* The loop is held at its operating level, so the window can start at the step and the first
+* overshoot counts. The settled level is read well after the ringing has died.
 alterparam fast_hold=0
 alterparam q_low=1
+alterparam closed=0
+alterparam vref_hold=$vref_text
 reset
 alter vbreak acmag=0
-tran 5p 30n
+tran 5p 40n
 let diff = v(outp) - v(outn)
 meas tran before avg diff from=10n to=20n
-meas tran settled avg diff from=22n to=24n
-meas tran highest max diff from=22n to=24n
-meas tran lowest min diff from=22n to=24n
-let step_size = abs(settled - before)
-let deviations = vector(2)
-let deviations[0] = abs(highest - settled)
-let deviations[1] = abs(settled - lowest)
-let ring_pct = vecmax(deviations) / step_size * 100
+meas tran settled avg diff from=32n to=40n
+let step_size = settled - before
+let overshoot = (diff - settled) * step_size / abs(step_size)
+meas tran highest max overshoot from=20n to=32n
+let ring_pct = highest / abs(step_size) * 100
 print ring_pct
 .endc
 
