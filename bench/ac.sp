@@ -25,7 +25,9 @@ cloadn outn 0 100f
 .control
 ac dec 40 10k 20g
 let zt_db = db(v(outp) - v(outn))
-meas ac zt_mid find zt_db at=100meg
+* The reference is the largest response, so a bump of the offset loop above its corner
+* cannot lift the band's own edges.
+let zt_mid = vecmax(zt_db)
 let edge_db = zt_mid - 3
 meas ac f_high when zt_db=edge_db fall=last
 meas ac f_low when zt_db=edge_db rise=1

@@ -23,7 +23,7 @@ rq0 q0x q0 1k
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-.save v(vdd) v(xdut.lim1p) v(xdut.lim1n) v(xdut.lim2p) v(xdut.lim2n)
+.save v(vdd) v(xdut.xcore.lim1p) v(xdut.xcore.lim1n) v(xdut.xcore.lim2p) v(xdut.xcore.lim2n)
 
 .control
 * Each setting's operating point is taken from the end of a transient, since a failed
@@ -35,13 +35,13 @@ foreach setting 0 1 2 3
   alterparam q_low = $&q_low_value
   reset
   tran 0.1n 100n
-  let across_a = v(vdd) - v(xdut.lim1p)
+  let across_a = v(vdd) - v(xdut.xcore.lim1p)
   meas tran drop_a avg across_a from=90n to=100n
-  let across_b = v(vdd) - v(xdut.lim1n)
+  let across_b = v(vdd) - v(xdut.xcore.lim1n)
   meas tran drop_b avg across_b from=90n to=100n
-  let across_c = v(vdd) - v(xdut.lim2p)
+  let across_c = v(vdd) - v(xdut.xcore.lim2p)
   meas tran drop_c avg across_c from=90n to=100n
-  let across_d = v(vdd) - v(xdut.lim2n)
+  let across_d = v(vdd) - v(xdut.xcore.lim2n)
   meas tran drop_d avg across_d from=90n to=100n
   let sides = vector(4)
   let sides[0] = drop_a

@@ -5,8 +5,9 @@
 .param enable_at=300n
 .param enable_edge=100p
 
-xdut vdd 0 iin en q1 q0 outp outn hemrx
+xdut vdd_bias vdd vdd vdd vdd vdd 0 iin en q1 q0 outp outn vref vref hemrx_core
 vdd vdd 0 pwl(0 0 {ramp_end} {vdd})
+vbias vdd vdd_bias 0
 
 * PHOTODIODE, DARK
 cpd iin vdd 150f
@@ -23,29 +24,39 @@ rq0 q0x q0 1k
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-.save i(vdd) v(vdd)
+.save i(vdd) i(vbias)
 
 .control
-* enable after the supply has settled
+* ENABLE AFTER THE SUPPLY HAS SETTLED
 tran 0.2n 500n
 let idd = -i(vdd)
+let ibias = i(vbias)
 meas tran idd_final avg idd from=450n to=500n
+meas tran bias_final avg ibias from=450n to=500n
 let idd_mark = 0.9 * idd_final
 meas tran t_start when idd=idd_mark rise=1 from=300n
+* The final currents are read against their typical figures at tt (5.25 mA in all, 150 uA in the
+* bias block), so a core that never starts fails here, whatever its timing reads.
 let start_ns = (t_start - 300.05e-9) * 1e9
-print start_ns
+let start_idd_ratio = idd_final / 5.25e-3
+let start_bias_ratio = bias_final / 150e-6
+print start_ns start_idd_ratio start_bias_ratio
 
-* supply ramp with enable already high
+* SUPPLY RAMP WITH ENABLE ALREADY HIGH
 alterparam enable_at=0
 alterparam enable_edge=20n
 reset
 tran 0.2n 300n
 let idd = -i(vdd)
+let ibias = i(vbias)
 meas tran idd_final avg idd from=250n to=300n
+meas tran bias_final avg ibias from=250n to=300n
 let idd_mark = 0.9 * idd_final
 meas tran t_start when idd=idd_mark rise=last
 let start_ns = (t_start - 18e-9) * 1e9
-print start_ns
+let start_idd_ratio = idd_final / 5.25e-3
+let start_bias_ratio = bias_final / 150e-6
+print start_ns start_idd_ratio start_bias_ratio
 .endc
 
 .end
