@@ -3,7 +3,13 @@
 * GAIN STAGE
 XMg vtia iin vss vss sg13_lv_nmos w=24u l=0.13u ng=12 as=7.2p ad=7.2p ps=48.6u pd=48.6u ; 12 fingers keep Cgd near 10 fF
 XMl vtia pg vdd vdd sg13_lv_pmos w=64u l=0.3u ng=32 as=19.2p ad=19.2p ps=128.6u pd=128.6u ; 16 x the diode, 1.5 mA
-XRf vtia iin vss rsil w=0.5u l=254u b=0 ; Rf 3.5 kOhm
+
+* FEEDBACK
+* The capacitor at the midpoint of Rf puts a zero in 1/beta near 4 GHz, which lifts the closed-loop
+* response where the output pole cuts it. A larger one leaves under 50 degrees at ff_cold.
+XRfa vtia mid vss rsil w=0.5u l=103.5u b=0 ; half of Rf, 2.9 kOhm in all
+XRfb mid iin vss rsil w=0.5u l=103.5u b=0 ; matches XRfa
+XCmid mid vss cap_cmim w=5u l=5u ; 37 fF
 Cw_iin iin vss 5f ; wire
 Cw_vtia vtia vss 5f ; wire
 
