@@ -1,6 +1,6 @@
 DATA_PARAMS = .param data_start=100n bit_time=0.8n data_seed=1 data_bits=825 i_high=10u edge_time=100p
 
-.PHONY: burst test unit signoff corners plots
+.PHONY: burst test unit signoff corners crossings plots
 
 # MAIN JOB
 burst:
@@ -19,6 +19,12 @@ signoff:
 # Outside CI: the ac bench at the five corners
 corners:
 	signoff sim signoff/hemrx.toml ac --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/corners
+
+# Outside CI: each block's shortest bench at the crossing corners
+CROSSINGS = ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_low_hot,ss_high_cold,sf_low_cold,fs_low_hot,fs_high_cold
+crossings:
+	signoff sim bench/crossings.toml tia bias limiter1 limiter2 buffer offset_loop headroom \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # GENERATED
 bench/burst_data.inc: scripts/prbs7.tcl Makefile
