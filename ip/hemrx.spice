@@ -12,9 +12,9 @@ xbias vdd_bias vss en enb ib_tia ib_lim1 ib_lim2 ib_buf ib_loop bias
 
 * SIGNAL PATH
 xtia vdd_tia vss iin vtia ib_tia enb tia
-xlim1 vdd_lim1 vss vtia vref_in lim1p lim1n ib_lim1 q1 q0 limiter1
+xlim1 vdd_lim1 vss vtia vref_in lim1p lim1n ib_lim1 q1 q0 enb limiter1
 * crossed so that light reads as a positive output
-xlim2 vdd_lim2 vss lim1n lim1p lim2p lim2n ib_lim2 q1 q0 limiter2
+xlim2 vdd_lim2 vss lim1n lim1p lim2p lim2n ib_lim2 q1 q0 enb limiter2
 xbuf vdd_buf vss lim2p lim2n outp outn ib_buf buffer
 
 * OFFSET LOOP
