@@ -1,17 +1,19 @@
 limiter1 block bench
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
-.param q1level=1 q0level=0
+.param q1level=1 q0level=0 enlevel=1 tialevel=1
 vq1 q1 0 {q1level*vdd}
 vq0 q0 0 {q0level*vdd}
 
-* REFERENCES
-iib aux ib 20u
-iib_next aux ib_next 20u
+* BIAS
+* The bias block itself feeds every stage, so the load drop follows its current over corners.
+ven en_source 0 {enlevel*vdd}
+ren en_source en 1k
+xbias aux 0 en enb ib_tia ib_lim1 ib_lim2 ib_buf ib_loop bias
 
 * TIA LEVEL
-* A diode replica of the TIA gain device sets vtia and vref.
-itia aux vtia 1.5m
+* A diode copy of the TIA gain device sets vtia and vref. It carries nothing in power-down.
+itia aux vtia {tialevel*1.5m}
 xtia vtia vtia 0 0 sg13_lv_nmos w=24u l=0.13u ng=12 as=7.2p ad=7.2p ps=48.6u pd=48.6u
 
 * DIFFERENTIAL DRIVE
@@ -20,47 +22,59 @@ vsignal_n drive_n vtia dc 0 ac -0.5
 rsource_p drive_p inp 200 ; TIA output
 rsource_n drive_n inn 200 ; offset loop output
 
-xdut vdd 0 inp inn outp outn ib q1 q0 limiter1
+xdut vdd 0 inp inn outp outn ib_lim1 q1 q0 enb limiter1
 
-* NEXT STAGE
-* limiter2 itself is the load, and its outputs carry the buffer estimate.
-xnext aux 0 outp outn next_p next_n ib_next q1 q0 limiter2
-cnext_p next_p 0 25f
-cnext_n next_n 0 25f
+* NEXT STAGES
+xnext aux 0 outp outn next_p next_n ib_lim2 q1 q0 enb limiter2
+xbuffer aux 0 next_p next_n buffer_p buffer_n ib_buf buffer
+cbuffer_p buffer_p 0 100f
+cbuffer_n buffer_n 0 100f
 
-.save v(vdd) v(outp) v(outn) v(drive_p) v(drive_n) v(vtia) i(vdd)
+* SATURATION PROBES
+* A copy of one load device (16u, 8 fingers) sits at each load's Vsg and Vsd, copied by controlled
+* sources from the cell's own nets, so the margin survives an extracted netlist. It runs from the
+* bench supply, so its current stays out of the figures.
+eprobe_gate_p probe_gate_p 0 xdut.gate_p 0 1
+eprobe_out_p probe_out_p 0 outp 0 1
+xprobe_p probe_out_p probe_gate_p aux aux sg13_lv_pmos w=16u l=0.13u ng=8 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+eprobe_gate_n probe_gate_n 0 xdut.gate_n 0 1
+eprobe_out_n probe_out_n 0 outn 0 1
+xprobe_n probe_out_n probe_gate_n aux aux sg13_lv_pmos w=16u l=0.13u ng=8 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+
+.save v(vdd) v(outp) v(outn) v(drive_p) v(drive_n) i(vdd)
 
 .control
 setplot const
 let drop_max = 0
 let drop_min = 10
+let sat_min = 10
+let idd_ma = 0
 foreach setting 0 1 2 3
-  if $setting = 0
-    alterparam q1level = 0
-    alterparam q0level = 0
-  end
-  if $setting = 1
-    alterparam q1level = 0
-    alterparam q0level = 1
-  end
-  if $setting = 2
-    alterparam q1level = 1
-    alterparam q0level = 0
-  end
-  if $setting = 3
-    alterparam q1level = 1
-    alterparam q0level = 1
-  end
+  let q1_value = floor($setting / 2)
+  let q0_value = $setting - 2 * q1_value
+  alterparam q1level = $&q1_value
+  alterparam q0level = $&q0_value
   reset
-  op
-  let drop_p = v(vdd) - v(outp)
-  let drop_n = v(vdd) - v(outn)
+
+  * DROPS AND SUPPLY CURRENT
+  * Taken from the end of a transient, since a failed operating point would fall back silently.
+  tran 0.1n 150n
+  let last = length(time) - 1
+  let drop_p = v(vdd)[last] - v(outp)[last]
+  let drop_n = v(vdd)[last] - v(outn)[last]
   let const.drop_max = max(const.drop_max, max(drop_p, drop_n))
   let const.drop_min = min(const.drop_min, min(drop_p, drop_n))
   if $setting = 2
-    let idd = -i(vdd) * 1e3
-    echo "lim1_idd_ma = $&idd"
+    let const.idd_ma = -i(vdd)[last] * 1e3
   end
+
+  * SATURATION MARGIN
+  op
+  let margin_p = @n.xprobe_p.nsg13_lv_pmos[vds] - @n.xprobe_p.nsg13_lv_pmos[vdss]
+  let margin_n = @n.xprobe_n.nsg13_lv_pmos[vds] - @n.xprobe_n.nsg13_lv_pmos[vdss]
+  let const.sat_min = min(const.sat_min, min(margin_p, margin_n))
+
+  * SMALL SIGNAL
   ac dec 40 1e6 40e9
   let gain = mag(v(outp) - v(outn)) / mag(v(drive_p) - v(drive_n))
   let gain_db = db(gain)
@@ -76,7 +90,22 @@ foreach setting 0 1 2 3
 end
 let drop_max_mv = const.drop_max * 1e3
 let drop_min_mv = const.drop_min * 1e3
+let sat_mv = const.sat_min * 1e3
+let idd_ma = const.idd_ma
 echo "lim1_drop_mv = $&drop_max_mv"
 echo "lim1_drop_min_mv = $&drop_min_mv"
+echo "lim1_sat_mv = $&sat_mv"
+echo "lim1_idd_ma = $&idd_ma"
+
+* POWER-DOWN
+alterparam enlevel = 0
+alterparam tialevel = 0
+alterparam q1level = 1
+alterparam q0level = 0
+reset
+tran 1n 1u
+let last = length(time) - 1
+let ipd_ua = -i(vdd)[last] * 1e6
+echo "lim1_ipd_ua = $&ipd_ua"
 .endc
 .end

@@ -1,63 +1,94 @@
 limiter2 block bench
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
-.param q1level=1 q0level=0
+.param q1level=1 q0level=0 enlevel=1 tialevel=1
 vq1 q1 0 {q1level*vdd}
 vq0 q0 0 {q0level*vdd}
 
-* REFERENCES
-iib aux ib 20u
+* BIAS
+* The bias block itself feeds every stage, so the load drop follows its current over corners.
+ven en_source 0 {enlevel*vdd}
+ren en_source en 1k
+xbias aux 0 en enb ib_tia ib_lim1 ib_lim2 ib_buf ib_loop bias
+
+* TIA LEVEL
+* A diode copy of the TIA gain device sets vtia and vref. It carries nothing in power-down.
+itia aux vtia {tialevel*1.5m}
+xtia vtia vtia 0 0 sg13_lv_nmos w=24u l=0.13u ng=12 as=7.2p ad=7.2p ps=48.6u pd=48.6u
 
 * DIFFERENTIAL DRIVE
-* The common mode sits where limiter1 holds its outputs.
-vlevel level 0 {vdd-0.24}
-vsignal_p drive_p level dc 0 ac 0.5
-vsignal_n drive_n level dc 0 ac -0.5
-rsource_p drive_p inp 200 ; limiter1 output
-rsource_n drive_n inn 200 ; limiter1 output
+vsignal_p drive_p vtia dc 0 ac 0.5
+vsignal_n drive_n vtia dc 0 ac -0.5
+rsource_p drive_p source_p 200 ; TIA output
+rsource_n drive_n source_n 200 ; offset loop output
 
-xdut vdd 0 inp inn outp outn ib q1 q0 limiter2
+* PREVIOUS STAGE
+* limiter1 drives the stage, so the input level and source impedance are the real ones. The gain is
+* taken from the stage's own pins. Crossed as in the receiver.
+xprevious aux 0 source_p source_n inn inp ib_lim1 q1 q0 enb limiter1
+
+xdut vdd 0 inp inn outp outn ib_lim2 q1 q0 enb limiter2
 
 * NEXT STAGE
-* buffer input pair estimate, 20 fF gate and 5 fF wire a side
-cnext_p outp 0 25f
-cnext_n outn 0 25f
+xbuffer aux 0 outp outn buffer_p buffer_n ib_buf buffer
+cbuffer_p buffer_p 0 100f
+cbuffer_n buffer_n 0 100f
 
-.save v(vdd) v(outp) v(outn) v(drive_p) v(drive_n) i(vdd)
+* SMALLER BUFFER ESTIMATE
+* A second pair of stages on the bench supply, with 45 fF a side in place of the buffer whose pair
+* is being halved. They take the two bias outputs that this bench leaves free.
+xprevious_estimate aux 0 source_p source_n estimate_inn estimate_inp ib_tia q1 q0 enb limiter1
+xestimate aux 0 estimate_inp estimate_inn estimate_p estimate_n ib_loop q1 q0 enb limiter2
+cestimate_p estimate_p 0 45f
+cestimate_n estimate_n 0 45f
+
+* SATURATION PROBES
+* A copy of one load device (16u, 8 fingers) sits at each load's Vsg and Vsd, copied by controlled
+* sources from the cell's own nets, so the margin survives an extracted netlist. It runs from the
+* bench supply, so its current stays out of the figures.
+eprobe_gate_p probe_gate_p 0 xdut.gate_p 0 1
+eprobe_out_p probe_out_p 0 outp 0 1
+xprobe_p probe_out_p probe_gate_p aux aux sg13_lv_pmos w=16u l=0.13u ng=8 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+eprobe_gate_n probe_gate_n 0 xdut.gate_n 0 1
+eprobe_out_n probe_out_n 0 outn 0 1
+xprobe_n probe_out_n probe_gate_n aux aux sg13_lv_pmos w=16u l=0.13u ng=8 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+
+.save v(vdd) v(outp) v(outn) v(inp) v(inn) v(estimate_p) v(estimate_n) v(estimate_inp) v(estimate_inn) i(vdd)
 
 .control
 setplot const
 let drop_max = 0
 let drop_min = 10
+let sat_min = 10
+let idd_ma = 0
 foreach setting 0 1 2 3
-  if $setting = 0
-    alterparam q1level = 0
-    alterparam q0level = 0
-  end
-  if $setting = 1
-    alterparam q1level = 0
-    alterparam q0level = 1
-  end
-  if $setting = 2
-    alterparam q1level = 1
-    alterparam q0level = 0
-  end
-  if $setting = 3
-    alterparam q1level = 1
-    alterparam q0level = 1
-  end
+  let q1_value = floor($setting / 2)
+  let q0_value = $setting - 2 * q1_value
+  alterparam q1level = $&q1_value
+  alterparam q0level = $&q0_value
   reset
-  op
-  let drop_p = v(vdd) - v(outp)
-  let drop_n = v(vdd) - v(outn)
+
+  * DROPS AND SUPPLY CURRENT
+  * Taken from the end of a transient, since a failed operating point would fall back silently.
+  tran 0.1n 150n
+  let last = length(time) - 1
+  let drop_p = v(vdd)[last] - v(outp)[last]
+  let drop_n = v(vdd)[last] - v(outn)[last]
   let const.drop_max = max(const.drop_max, max(drop_p, drop_n))
   let const.drop_min = min(const.drop_min, min(drop_p, drop_n))
   if $setting = 2
-    let idd = -i(vdd) * 1e3
-    echo "lim2_idd_ma = $&idd"
+    let const.idd_ma = -i(vdd)[last] * 1e3
   end
+
+  * SATURATION MARGIN
+  op
+  let margin_p = @n.xprobe_p.nsg13_lv_pmos[vds] - @n.xprobe_p.nsg13_lv_pmos[vdss]
+  let margin_n = @n.xprobe_n.nsg13_lv_pmos[vds] - @n.xprobe_n.nsg13_lv_pmos[vdss]
+  let const.sat_min = min(const.sat_min, min(margin_p, margin_n))
+
+  * SMALL SIGNAL
   ac dec 40 1e6 40e9
-  let gain = mag(v(outp) - v(outn)) / mag(v(drive_p) - v(drive_n))
+  let gain = mag(v(outp) - v(outn)) / mag(v(inp) - v(inn))
   let gain_db = db(gain)
   let gain_dc = gain[0]
   let corner_db = gain_db[0] - 3
@@ -68,10 +99,32 @@ foreach setting 0 1 2 3
   echo "lim2_gain_q$setting = $&gain_dc"
   echo "lim2_bw_ghz_q$setting = $&bandwidth_ghz"
   echo "lim2_peak_db_q$setting = $&peak_db"
+  let gain = mag(v(estimate_p) - v(estimate_n)) / mag(v(estimate_inp) - v(estimate_inn))
+  let gain_db = db(gain)
+  let corner_db = gain_db[0] - 3
+  let lim2_est_f3db_hz_q$setting = 0
+  meas ac lim2_est_f3db_hz_q$setting when gain_db = corner_db fall = 1
+  let bandwidth_ghz = lim2_est_f3db_hz_q$setting / 1e9
+  echo "lim2_est_bw_ghz_q$setting = $&bandwidth_ghz"
 end
 let drop_max_mv = const.drop_max * 1e3
 let drop_min_mv = const.drop_min * 1e3
+let sat_mv = const.sat_min * 1e3
+let idd_ma = const.idd_ma
 echo "lim2_drop_mv = $&drop_max_mv"
 echo "lim2_drop_min_mv = $&drop_min_mv"
+echo "lim2_sat_mv = $&sat_mv"
+echo "lim2_idd_ma = $&idd_ma"
+
+* POWER-DOWN
+alterparam enlevel = 0
+alterparam tialevel = 0
+alterparam q1level = 1
+alterparam q0level = 0
+reset
+tran 1n 1u
+let last = length(time) - 1
+let ipd_ua = -i(vdd)[last] * 1e6
+echo "lim2_ipd_ua = $&ipd_ua"
 .endc
 .end
