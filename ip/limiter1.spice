@@ -15,36 +15,36 @@ Xcross_tail cross_tail ib vss vss sg13_lv_nmos w=24u l=0.5u ng=24 as=7.2p ad=7.2
 * which is bypassed above the zero.
 Xload_p outp gate_p vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=4.8p ad=4.8p ps=32.6u pd=32.6u ; low density, so Vdsat stays near 0.15 V
 Xbleed_p outp bias_p vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.6p ad=3.6p ps=24.6u pd=24.6u ; triode at the drop, narrow for output capacitance
-Xseg_c_p outp upper_p vss rsil w=0.5u l=71u b=0 ; fixed unit at the output end
-Xseg_b_p upper_p middle_p vss rsil w=0.5u l=71u b=0
-Xseg_a1_p middle_p inner_p vss rsil w=0.5u l=71u b=0
-Xseg_a2_p inner_p lower_p vss rsil w=0.5u l=71u b=0
+Xseg_c_p outp upper_p vss rsil w=0.5u l=53u b=0 ; fixed unit at the output end
+Xseg_b_p upper_p middle_p vss rsil w=0.5u l=53u b=0
+Xseg_a1_p middle_p inner_p vss rsil w=0.5u l=53u b=0
+Xseg_a2_p inner_p lower_p vss rsil w=0.5u l=53u b=0
 Xshort_b_p upper_p short_b middle_p vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; no DC current, so Ron does not move with the signal
 Xshort_a_p middle_p short_a lower_p vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 Xseries_p lower_p enb shift_p vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; opens the string in power-down
 Xinject_p shift_p inject_gate vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; supplies the shift current below the switches
-Xlevel1_p shift_p shift1_p vss rsil w=0.5u l=71u b=0 ; shift resistor, four units
-Xlevel2_p shift1_p shift2_p vss rsil w=0.5u l=71u b=0
-Xlevel3_p shift2_p shift3_p vss rsil w=0.5u l=71u b=0
-Xlevel4_p shift3_p gate_p vss rsil w=0.5u l=71u b=0
+Xlevel1_p shift_p shift1_p vss rsil w=0.5u l=53u b=0 ; shift resistor, four units
+Xlevel2_p shift1_p shift2_p vss rsil w=0.5u l=53u b=0
+Xlevel3_p shift2_p shift3_p vss rsil w=0.5u l=53u b=0
+Xlevel4_p shift3_p gate_p vss rsil w=0.5u l=53u b=0
 Xbypass_p shift_p gate_p cap_cmim w=14u l=14u ; hides the shift resistor above 1 GHz
 Xsink_p gate_p vsink vss vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; shift current, short to limit power-down leakage
 
 * LOAD N
 Xload_n outn gate_n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=4.8p ad=4.8p ps=32.6u pd=32.6u
 Xbleed_n outn bias_p vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.6p ad=3.6p ps=24.6u pd=24.6u
-Xseg_c_n outn upper_n vss rsil w=0.5u l=71u b=0
-Xseg_b_n upper_n middle_n vss rsil w=0.5u l=71u b=0
-Xseg_a1_n middle_n inner_n vss rsil w=0.5u l=71u b=0
-Xseg_a2_n inner_n lower_n vss rsil w=0.5u l=71u b=0
+Xseg_c_n outn upper_n vss rsil w=0.5u l=53u b=0
+Xseg_b_n upper_n middle_n vss rsil w=0.5u l=53u b=0
+Xseg_a1_n middle_n inner_n vss rsil w=0.5u l=53u b=0
+Xseg_a2_n inner_n lower_n vss rsil w=0.5u l=53u b=0
 Xshort_b_n upper_n short_b middle_n vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 Xshort_a_n middle_n short_a lower_n vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 Xseries_n lower_n enb shift_n vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 Xinject_n shift_n inject_gate vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-Xlevel1_n shift_n shift1_n vss rsil w=0.5u l=71u b=0
-Xlevel2_n shift1_n shift2_n vss rsil w=0.5u l=71u b=0
-Xlevel3_n shift2_n shift3_n vss rsil w=0.5u l=71u b=0
-Xlevel4_n shift3_n gate_n vss rsil w=0.5u l=71u b=0
+Xlevel1_n shift_n shift1_n vss rsil w=0.5u l=53u b=0
+Xlevel2_n shift1_n shift2_n vss rsil w=0.5u l=53u b=0
+Xlevel3_n shift2_n shift3_n vss rsil w=0.5u l=53u b=0
+Xlevel4_n shift3_n gate_n vss rsil w=0.5u l=53u b=0
 Xbypass_n shift_n gate_n cap_cmim w=14u l=14u
 Xsink_n gate_n vsink vss vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
@@ -54,40 +54,40 @@ Xrep_in rep_out inn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.
 Xrep_cross rep_out ib vss vss sg13_lv_nmos w=3u l=0.5u ng=3 as=0.9p ad=0.9p ps=6.6u pd=6.6u ; a quarter of one cross device
 Xrep_load rep_out rep_gate vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; a quarter of one load
 Xrep_bleed rep_out bias_p vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u ; a quarter of one bleed
-Xrep_seg1 rep_out rep_s1 vss rsil w=0.5u l=71u b=0 ; four units for each unit of a side
-Xrep_seg2 rep_s1 rep_s2 vss rsil w=0.5u l=71u b=0
-Xrep_seg3 rep_s2 rep_s3 vss rsil w=0.5u l=71u b=0
-Xrep_seg4 rep_s3 rep_s4 vss rsil w=0.5u l=71u b=0
-Xrep_seg5 rep_s4 rep_s5 vss rsil w=0.5u l=71u b=0
-Xrep_seg6 rep_s5 rep_s6 vss rsil w=0.5u l=71u b=0
-Xrep_seg7 rep_s6 rep_s7 vss rsil w=0.5u l=71u b=0
-Xrep_seg8 rep_s7 rep_s8 vss rsil w=0.5u l=71u b=0
-Xrep_seg9 rep_s8 rep_s9 vss rsil w=0.5u l=71u b=0
-Xrep_seg10 rep_s9 rep_s10 vss rsil w=0.5u l=71u b=0
-Xrep_seg11 rep_s10 rep_s11 vss rsil w=0.5u l=71u b=0
-Xrep_seg12 rep_s11 rep_s12 vss rsil w=0.5u l=71u b=0
-Xrep_seg13 rep_s12 rep_s13 vss rsil w=0.5u l=71u b=0
-Xrep_seg14 rep_s13 rep_s14 vss rsil w=0.5u l=71u b=0
-Xrep_seg15 rep_s14 rep_s15 vss rsil w=0.5u l=71u b=0
-Xrep_seg16 rep_s15 rep_lower vss rsil w=0.5u l=71u b=0
+Xrep_seg1 rep_out rep_s1 vss rsil w=0.5u l=53u b=0 ; four units for each unit of a side
+Xrep_seg2 rep_s1 rep_s2 vss rsil w=0.5u l=53u b=0
+Xrep_seg3 rep_s2 rep_s3 vss rsil w=0.5u l=53u b=0
+Xrep_seg4 rep_s3 rep_s4 vss rsil w=0.5u l=53u b=0
+Xrep_seg5 rep_s4 rep_s5 vss rsil w=0.5u l=53u b=0
+Xrep_seg6 rep_s5 rep_s6 vss rsil w=0.5u l=53u b=0
+Xrep_seg7 rep_s6 rep_s7 vss rsil w=0.5u l=53u b=0
+Xrep_seg8 rep_s7 rep_s8 vss rsil w=0.5u l=53u b=0
+Xrep_seg9 rep_s8 rep_s9 vss rsil w=0.5u l=53u b=0
+Xrep_seg10 rep_s9 rep_s10 vss rsil w=0.5u l=53u b=0
+Xrep_seg11 rep_s10 rep_s11 vss rsil w=0.5u l=53u b=0
+Xrep_seg12 rep_s11 rep_s12 vss rsil w=0.5u l=53u b=0
+Xrep_seg13 rep_s12 rep_s13 vss rsil w=0.5u l=53u b=0
+Xrep_seg14 rep_s13 rep_s14 vss rsil w=0.5u l=53u b=0
+Xrep_seg15 rep_s14 rep_s15 vss rsil w=0.5u l=53u b=0
+Xrep_seg16 rep_s15 rep_lower vss rsil w=0.5u l=53u b=0
 Xrep_series rep_lower enb rep_shift vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; a quarter of Xseries_p
 Xrep_inject rep_shift inject_gate vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; a quarter of Xinject_p
-Xrep_level1 rep_shift rep_level1 vss rsil w=0.5u l=71u b=0 ; four times the shift resistor
-Xrep_level2 rep_level1 rep_level2 vss rsil w=0.5u l=71u b=0
-Xrep_level3 rep_level2 rep_level3 vss rsil w=0.5u l=71u b=0
-Xrep_level4 rep_level3 rep_level4 vss rsil w=0.5u l=71u b=0
-Xrep_level5 rep_level4 rep_level5 vss rsil w=0.5u l=71u b=0
-Xrep_level6 rep_level5 rep_level6 vss rsil w=0.5u l=71u b=0
-Xrep_level7 rep_level6 rep_level7 vss rsil w=0.5u l=71u b=0
-Xrep_level8 rep_level7 rep_level8 vss rsil w=0.5u l=71u b=0
-Xrep_level9 rep_level8 rep_level9 vss rsil w=0.5u l=71u b=0
-Xrep_level10 rep_level9 rep_level10 vss rsil w=0.5u l=71u b=0
-Xrep_level11 rep_level10 rep_level11 vss rsil w=0.5u l=71u b=0
-Xrep_level12 rep_level11 rep_level12 vss rsil w=0.5u l=71u b=0
-Xrep_level13 rep_level12 rep_level13 vss rsil w=0.5u l=71u b=0
-Xrep_level14 rep_level13 rep_level14 vss rsil w=0.5u l=71u b=0
-Xrep_level15 rep_level14 rep_level15 vss rsil w=0.5u l=71u b=0
-Xrep_level16 rep_level15 rep_gate vss rsil w=0.5u l=71u b=0
+Xrep_level1 rep_shift rep_level1 vss rsil w=0.5u l=53u b=0 ; four times the shift resistor
+Xrep_level2 rep_level1 rep_level2 vss rsil w=0.5u l=53u b=0
+Xrep_level3 rep_level2 rep_level3 vss rsil w=0.5u l=53u b=0
+Xrep_level4 rep_level3 rep_level4 vss rsil w=0.5u l=53u b=0
+Xrep_level5 rep_level4 rep_level5 vss rsil w=0.5u l=53u b=0
+Xrep_level6 rep_level5 rep_level6 vss rsil w=0.5u l=53u b=0
+Xrep_level7 rep_level6 rep_level7 vss rsil w=0.5u l=53u b=0
+Xrep_level8 rep_level7 rep_level8 vss rsil w=0.5u l=53u b=0
+Xrep_level9 rep_level8 rep_level9 vss rsil w=0.5u l=53u b=0
+Xrep_level10 rep_level9 rep_level10 vss rsil w=0.5u l=53u b=0
+Xrep_level11 rep_level10 rep_level11 vss rsil w=0.5u l=53u b=0
+Xrep_level12 rep_level11 rep_level12 vss rsil w=0.5u l=53u b=0
+Xrep_level13 rep_level12 rep_level13 vss rsil w=0.5u l=53u b=0
+Xrep_level14 rep_level13 rep_level14 vss rsil w=0.5u l=53u b=0
+Xrep_level15 rep_level14 rep_level15 vss rsil w=0.5u l=53u b=0
+Xrep_level16 rep_level15 rep_gate vss rsil w=0.5u l=53u b=0
 Xrep_sink rep_gate vsink vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; a quarter of Xsink_p
 
 * SHIFT SERVO
