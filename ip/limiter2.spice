@@ -3,7 +3,7 @@
 * INPUT PAIR
 Xin_p outn inp tail vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.8p ad=4.8p ps=32.6u pd=32.6u ; 16 um for gain into the buffer
 Xin_n outp inn tail vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.8p ad=4.8p ps=32.6u pd=32.6u ; matches Xin_p
-Xtail tail ib vss vss sg13_lv_nmos w=160u l=0.5u ng=80 as=48p ad=48p ps=320.6u pd=320.6u ; 1.6 mA, keeps about 0.2 V at ss_cold
+Xtail tail ib vss vss sg13_lv_nmos w=160u l=0.5u ng=80 as=48p ad=48p ps=320.6u pd=320.6u ; 1.6 mA at the nominal 20 uA reference
 
 * NEGATIVE CONDUCTANCE
 Xcross_p outp outn cross_tail vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; cancels most of the bleed conductance
