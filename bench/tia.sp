@@ -27,7 +27,7 @@ vq1 q1 0 {vdd}
 vq0 q0 0 0
 rref vtia vref 200k
 cref vref 0 10p
-xlim vdd_lim 0 vtia vref limp limn ib_lim q1 q0 limiter1
+xlim vdd_lim 0 vtia vref limp limn ib_lim q1 q0 enb limiter1
 cnextp limp 0 25f
 cnextn limn 0 25f
 
