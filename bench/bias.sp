@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 ven en_src 0 dc 0 pulse(0 {vdd} 100n 100p 100p 1 2)
 ren en_src en 1k
 xdut vdd 0 en enb ib_tia ib_lim1 ib_lim2 ib_loop bias
-cenb enb 0 40f ; tia and offset loop gates and wire
+cenb enb 0 60f ; gates of every block and the wire
 
 * OUTPUT LOADS
 * Each output ends in the reference diode of its block, sensed through a 0 V source.
@@ -25,7 +25,7 @@ xload4 l4 l4 0 0 sg13_lv_nmos w=8u l=2u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 vramp vddr 0 dc 0 pwl(0 0 20n {vdd})
 renr vddr enr 1k
 xramp vddr 0 enr enbr rt1 rt2 rt3 rt4 bias
-cenbr enbr 0 40f
+cenbr enbr 0 60f
 vr1 rt1 r1 0
 xrload1 r1 r1 0 0 sg13_lv_nmos w=1.5u l=0.5u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u
 xrload2 rt2 rt2 0 0 sg13_lv_nmos w=2u l=0.5u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u

@@ -1,7 +1,7 @@
 .subckt bias vdd vss en enb ib_tia ib_lim1 ib_lim2 ib_loop
 
 * ENABLE
-XMi1n enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; drives enb in tia and offset_loop
+XMi1n enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; enb reaches every block
 XMi1p enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; twice the NMOS for mobility
 XMi2n en_buf enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; drives two switch gates
 XMi2p en_buf enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; twice the NMOS for mobility

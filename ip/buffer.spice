@@ -1,25 +1,51 @@
 .subckt buffer vdd vss inp inn outp outn enb
 
-* LOCAL REFERENCE
-* The tail follows (vdd - Vgs) over an rsil, so the full swing tracks the loads and the supply, and the
-* gain rises where rsil is low.
-XMon top enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; under 3% of the reference resistor at ss_cold
-XRref top ref vss rsil w=0.5u l=470u b=0 ; 6.5 kOhm, about 100 uA at tt
-XMref ref ref vss vss sg13_lv_nmos w=10u l=0.5u ng=5 as=3p ad=3p ps=20.6u pd=20.6u ; tail unit
-XMpark ref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; tail gate to vss in power-down
-XMtail tail ref vss vss sg13_lv_nmos w=140u l=0.5u ng=70 as=42p ad=42p ps=280.6u pd=280.6u ; 14 units, 1.45 mA at tt
+* ENABLE
+XMie en_loc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; local inverter
+XMip en_loc enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* VGS OVER RSIL
+* The tail copies Vgs(XMgs) over XRgs. It does not follow vdd, and it rises where rsil is low by about
+* as much as the loads fall, so the gain holds within a few percent over supply, process and rsil.
+* XMp4 gives 1.75 units, XMsense takes 1.25 and XMgs the half left. Every node is a diode or XRgs and
+* the loop gain stays under 0.8, so it needs no compensation. XMkick keeps the loop out of its off state.
+XMkick sense enb vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; a few uA
+XMgs sense gate vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 0.60 to 0.64 V over corners
+XMsense sense sense vss vss sg13_lv_nmos w=2.5u l=0.5u ng=5 as=0.75p ad=0.75p ps=5.6u pd=5.6u ; 1.25 times XMdrive
+XMdrive mirror sense vss vss sg13_lv_nmos w=2u l=0.5u ng=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XRgs gate vss vss rsil w=0.5u l=740u b=0 ; 10.2 kOhm, 61 uA at tt
+XMp1 mirror mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; mirror diode
+XMp2 gate mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; feeds XRgs
+XMp3 ref mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; to the tail reference
+XMp4 sense mirror vdd vdd sg13_lv_pmos w=14u l=0.5u ng=7 as=4.2p ad=4.2p ps=28.6u pd=28.6u ; 1.75 units
+
+* TAIL
+* XMref sits at the tail's own drain voltage, because the replica pair copies the pair's source from
+* the input common mode. The tail current then holds where the tail leaves saturation at 1.08 V.
+* XMleak gives ref a DC path while the replica is off, which the operating point needs to converge.
+XMrep_p ref inp rep vss sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u ; pair density
+XMrep_n ref inn rep vss sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u ; matches XMrep_p
+XMleak ref vdd rep vss sg13_lv_nmos w=0.5u l=5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; about 50 kOhm
+XMref rep ref vss vss sg13_lv_nmos w=7u l=0.5u ng=7 as=2.1p ad=2.1p ps=14.6u pd=14.6u ; tail unit
+XMtail tail ref vss vss sg13_lv_nmos w=224u l=0.5u ng=224 as=67.2p ad=67.2p ps=448.6u pd=448.6u ; 32 units, 2 mA at tt
 
 * PAIR
-XM1 outn inp tail vss sg13_lv_nmos w=30u l=0.13u ng=12 as=9p ad=9p ps=60.6u pd=60.6u ; 60 fF a side, the least that meets the gain at ff_cold
+XM1 outn inp tail vss sg13_lv_nmos w=30u l=0.13u ng=12 as=9p ad=9p ps=60.6u pd=60.6u ; narrowest pair that keeps ff_cold above 28 kOhm
 XM2 outp inn tail vss sg13_lv_nmos w=30u l=0.13u ng=12 as=9p ad=9p ps=60.6u pd=60.6u ; matches XM1
 
 * LOADS
-XRp vdd outp vss rsil w=2u l=90u b=0 ; 320 ohm, full swing near vdd - 0.68 V at every corner
-XRn vdd outn vss rsil w=2u l=90u b=0 ; matches XRp
+XRp vdd outp vss rsil w=2u l=75u b=0 ; 265 ohm, 3 GHz at ss_hot into 100 fF and the sense network
+XRn vdd outn vss rsil w=2u l=75u b=0 ; matches XRp
+
+* POWER-DOWN
+XMoff_mirror mirror en_loc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; mirror gates to vdd
+XMoff_sense sense enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMoff_ref ref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; tail gate to vss
 
 * WIRES
-Cw_outp outp vss 3f ; wire
-Cw_outn outn vss 3f ; wire
-Cw_tail tail vss 2f ; wire
-Cw_ref ref vss 2f ; wire
+Cw_outp outp vss 3f
+Cw_outn outn vss 3f
+Cw_tail tail vss 2f
+Cw_ref ref vss 4f
+Cw_gate gate vss 2f
 .ends

@@ -28,6 +28,6 @@ cw_lim1p lim1p vss 3f
 cw_lim1n lim1n vss 3f
 cw_lim2p lim2p vss 3f
 cw_lim2n lim2n vss 3f
-cw_enb enb vss 5f ; runs to tia and offset loop
+cw_enb enb vss 8f ; runs to every block
 
 .ends

@@ -6,7 +6,8 @@ XMl vtia pg vdd vdd sg13_lv_pmos w=64u l=0.3u ng=32 as=19.2p ad=19.2p ps=128.6u 
 
 * FEEDBACK
 * The capacitor at the midpoint of Rf puts a zero in 1/beta near 4 GHz, which lifts the closed-loop
-* response where the output pole cuts it. A larger one leaves under 50 degrees at ff_cold.
+* response where the output pole cuts it. A 5 x 5 um one rings past 10% at Q setting 3 at the 1.32 V
+* crossings (ss_high_cold, ff_wcs_cold).
 XRfa vtia mid vss rsil w=0.5u l=103.5u b=0 ; half of Rf, 2.9 kOhm in all
 XRfb mid iin vss rsil w=0.5u l=103.5u b=0 ; matches XRfa
 XCmid mid vss cap_cmim w=4u l=4u ; 24 fF
