@@ -5,9 +5,12 @@
 .param enable_at=300n
 .param enable_edge=100p
 
-xdut vdd_bias vdd vdd vdd vdd vdd 0 iin en q1 q0 outp outn vref vref hemrx_core
+xdut vdd_bias vdd vdd vdd vdd_buf vdd 0 iin en q1 q0 outp outn vref vref hemrx_core
 vdd vdd 0 pwl(0 0 {ramp_end} {vdd})
+
+* The bias block and the buffer each hold a self-biased reference, so each has its own ammeter.
 vbias vdd vdd_bias 0
+vbuf vdd vdd_buf 0
 
 * PHOTODIODE, DARK
 cpd iin vdd 150f
@@ -24,15 +27,17 @@ rq0 q0x q0 1k
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-.save i(vdd) i(vbias)
+.save i(vdd) i(vbias) i(vbuf)
 
 .control
 * ENABLE AFTER THE SUPPLY HAS SETTLED
 tran 0.2n 500n
 let idd = -i(vdd)
 let ibias = i(vbias)
+let ibuf = i(vbuf)
 meas tran idd_final avg idd from=450n to=500n
 meas tran bias_final avg ibias from=450n to=500n
+meas tran buf_final avg ibuf from=450n to=500n
 let idd_mark = 0.9 * idd_final
 meas tran t_start when idd=idd_mark rise=1 from=300n
 * The final currents are read against their typical figures at tt (5.25 mA in all, 150 uA in the
@@ -40,7 +45,8 @@ meas tran t_start when idd=idd_mark rise=1 from=300n
 let start_ns = (t_start - 300.05e-9) * 1e9
 let start_idd_ratio = idd_final / 5.25e-3
 let start_bias_ratio = bias_final / 150e-6
-print start_ns start_idd_ratio start_bias_ratio
+let start_buf_ratio = buf_final / 2.4e-3
+print start_ns start_idd_ratio start_bias_ratio start_buf_ratio
 
 * SUPPLY RAMP WITH ENABLE ALREADY HIGH
 alterparam enable_at=0
@@ -49,14 +55,17 @@ reset
 tran 0.2n 300n
 let idd = -i(vdd)
 let ibias = i(vbias)
+let ibuf = i(vbuf)
 meas tran idd_final avg idd from=250n to=300n
 meas tran bias_final avg ibias from=250n to=300n
+meas tran buf_final avg ibuf from=250n to=300n
 let idd_mark = 0.9 * idd_final
 meas tran t_start when idd=idd_mark rise=last
 let start_ns = (t_start - 18e-9) * 1e9
 let start_idd_ratio = idd_final / 5.25e-3
 let start_bias_ratio = bias_final / 150e-6
-print start_ns start_idd_ratio start_bias_ratio
+let start_buf_ratio = buf_final / 2.4e-3
+print start_ns start_idd_ratio start_bias_ratio start_buf_ratio
 .endc
 
 .end
