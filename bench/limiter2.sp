@@ -34,26 +34,18 @@ xbuffer aux 0 outp outn buffer_p buffer_n enb buffer
 cbuffer_p buffer_p 0 100f
 cbuffer_n buffer_n 0 100f
 
-* SMALLER BUFFER ESTIMATE
-* A second pair of stages on the bench supply, with 45 fF a side in place of the buffer whose pair
-* is being halved. They take the two bias outputs that this bench leaves free.
-xprevious_estimate aux 0 source_p source_n estimate_inn estimate_inp ib_tia q1 q0 enb limiter1
-xestimate aux 0 estimate_inp estimate_inn estimate_p estimate_n ib_loop q1 q0 enb limiter2
-cestimate_p estimate_p 0 45f
-cestimate_n estimate_n 0 45f
-
 * SATURATION PROBES
-* A copy of one load device (16u, 8 fingers) sits at each load's Vsg and Vsd, copied by controlled
+* A copy of one load device (6u, 3 fingers) sits at each load's Vsg and Vsd, copied by controlled
 * sources from the cell's own nets, so the margin survives an extracted netlist. It runs from the
 * bench supply, so its current stays out of the figures.
 eprobe_gate_p probe_gate_p 0 xdut.gate_p 0 1
 eprobe_out_p probe_out_p 0 outp 0 1
-xprobe_p probe_out_p probe_gate_p aux aux sg13_lv_pmos w=16u l=0.13u ng=8 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+xprobe_p probe_out_p probe_gate_p aux aux sg13_lv_pmos w=6u l=0.13u ng=3 as=1.8p ad=1.8p ps=13.8u pd=13.8u
 eprobe_gate_n probe_gate_n 0 xdut.gate_n 0 1
 eprobe_out_n probe_out_n 0 outn 0 1
-xprobe_n probe_out_n probe_gate_n aux aux sg13_lv_pmos w=16u l=0.13u ng=8 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+xprobe_n probe_out_n probe_gate_n aux aux sg13_lv_pmos w=6u l=0.13u ng=3 as=1.8p ad=1.8p ps=13.8u pd=13.8u
 
-.save v(vdd) v(outp) v(outn) v(inp) v(inn) v(estimate_p) v(estimate_n) v(estimate_inp) v(estimate_inn) i(vdd)
+.save v(vdd) v(outp) v(outn) v(inp) v(inn) i(vdd)
 
 .control
 setplot const
@@ -99,13 +91,6 @@ foreach setting 0 1 2 3
   echo "lim2_gain_q$setting = $&gain_dc"
   echo "lim2_bw_ghz_q$setting = $&bandwidth_ghz"
   echo "lim2_peak_db_q$setting = $&peak_db"
-  let gain = mag(v(estimate_p) - v(estimate_n)) / mag(v(estimate_inp) - v(estimate_inn))
-  let gain_db = db(gain)
-  let corner_db = gain_db[0] - 3
-  let lim2_est_f3db_hz_q$setting = 0
-  meas ac lim2_est_f3db_hz_q$setting when gain_db = corner_db fall = 1
-  let bandwidth_ghz = lim2_est_f3db_hz_q$setting / 1e9
-  echo "lim2_est_bw_ghz_q$setting = $&bandwidth_ghz"
 end
 let drop_max_mv = const.drop_max * 1e3
 let drop_min_mv = const.drop_min * 1e3
