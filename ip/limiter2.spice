@@ -20,7 +20,7 @@ Xseg_a2_p inner_p shift_p vss rsil w=0.5u l=71u b=0
 Xshort_a_p middle_p q1 shift_p vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=3p ad=3p ps=23u pd=23u
 Xinject_p shift_p inject_gate vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u ; shift current, a copy of the sink
 Xlevel_p shift_p gate_p vss rsil w=0.5u l=107u b=0 ; 1.5 kOhm level shift
-Xbypass_p shift_p gate_p cap_cmim w=20u l=20u ; 600 fF, twenty times the gate node, so the shelf stays under 5%
+Xbypass_p shift_p gate_p cap_cmim w=20u l=20u ; 600 fF, about twenty times the gate node
 Xsink_p gate_p vsink vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; shift current
 Xsense_p sense gate_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; a sixth of the load, for the shift servo
 
