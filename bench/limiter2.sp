@@ -35,15 +35,15 @@ cbuffer_p buffer_p 0 100f
 cbuffer_n buffer_n 0 100f
 
 * SATURATION PROBES
-* A copy of one load device (6u, 3 fingers) sits at each load's Vsg and Vsd, copied by controlled
+* A copy of one load device (12u, 6 fingers) sits at each load's Vsg and Vsd, copied by controlled
 * sources from the cell's own nets, so the margin survives an extracted netlist. It runs from the
 * bench supply, so its current stays out of the figures.
 eprobe_gate_p probe_gate_p 0 xdut.gate_p 0 1
 eprobe_out_p probe_out_p 0 outp 0 1
-xprobe_p probe_out_p probe_gate_p aux aux sg13_lv_pmos w=6u l=0.13u ng=3 as=1.8p ad=1.8p ps=13.8u pd=13.8u
+xprobe_p probe_out_p probe_gate_p aux aux sg13_lv_pmos w=12u l=0.13u ng=6 as=3.6p ad=3.6p ps=27.6u pd=27.6u
 eprobe_gate_n probe_gate_n 0 xdut.gate_n 0 1
 eprobe_out_n probe_out_n 0 outn 0 1
-xprobe_n probe_out_n probe_gate_n aux aux sg13_lv_pmos w=6u l=0.13u ng=3 as=1.8p ad=1.8p ps=13.8u pd=13.8u
+xprobe_n probe_out_n probe_gate_n aux aux sg13_lv_pmos w=12u l=0.13u ng=6 as=3.6p ad=3.6p ps=27.6u pd=27.6u
 
 .save v(vdd) v(outp) v(outn) v(inp) v(inn) i(vdd)
 

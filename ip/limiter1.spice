@@ -2,65 +2,75 @@
 
 * INPUT PAIR
 Xin_p outn inp vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.4p ad=2.4p ps=18.4u pd=18.4u ; a third of the TIA device, same density
-Xin_n outp inn vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.4p ad=2.4p ps=18.4u pd=18.4u ; matches Xin_p
+Xin_n outp inn vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.4p ad=2.4p ps=18.4u pd=18.4u
 
 * LOAD P
-* The string from the output to the shift node carries no DC current, so the Q switches
-* sit at the output level and set only the AC resistance. The shift current enters below
-* the string and leaves through the level resistor, which the bypass hides above 100 MHz.
-Xload_p outp gate_p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.8p ad=1.8p ps=13.8u pd=13.8u ; about 55 uA, saturated at the drop
-Xbleed_p outp bias_p vdd vdd sg13_lv_pmos w=30u l=0.16u ng=15 as=9p ad=9p ps=69u pd=69u ; carries the rest of the pair current
-Xseg_c_p outp top_p vss rsil w=0.5u l=36u b=0 ; 0.5 kOhm, always in
-Xseries_p top_p enb upper_p vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.8p ad=1.8p ps=13.8u pd=13.8u ; opens the string in power-down, hidden behind seg_c
-Xseg_b_p upper_p middle_p vss rsil w=0.5u l=71u b=0 ; 1 kOhm, kept by q0
-Xshort_b_p upper_p q0 middle_p vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=3p ad=3p ps=23u pd=23u ; PMOS at the output level, Vsg 0.8 V at ss_cold
-Xseg_a1_p middle_p inner_p vss rsil w=0.5u l=71u b=0 ; 2 kOhm in two units, kept by q1
-Xseg_a2_p inner_p shift_p vss rsil w=0.5u l=71u b=0
-Xshort_a_p middle_p q1 shift_p vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=3p ad=3p ps=23u pd=23u
-Xinject_p shift_p inject_gate vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u ; shift current, a copy of the sink
-Xlevel_p shift_p gate_p vss rsil w=0.5u l=107u b=0 ; 1.5 kOhm level shift
-Xbypass_p shift_p gate_p cap_cmim w=20u l=20u ; 600 fF, about twenty times the gate node
-Xsink_p gate_p vsink vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; shift current
-Xsense_p sense gate_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; a sixth of the load, for the shift servo
+* The string from the output to the shift node carries no DC current. Its elements are PMOS in
+* triode, so the Q resistance falls where the load's gm rises and the peaking tracks over process.
+Xload_p outp gate_p vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=3.6p ad=3.6p ps=27.6u pd=27.6u ; about 60 uA at tt, saturated at the drop
+Xbleed_p outp bias_p vdd vdd sg13_lv_pmos w=30u l=0.16u ng=15 as=9p ad=9p ps=69u pd=69u ; triode, carries the rest of the pair current
+Xseries_p outp enb top_p vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=3p ad=3p ps=23u pd=23u ; opens the string in power-down
+Xfixed_p top_p enb shift_p vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.225p ad=0.225p ps=2.1u pd=2.1u ; setting 3 alone
+Xclamp1_p top_p clamp1_p vss rsil w=0.5u l=214u b=0 ; 12 kOhm beside the fixed leg caps the Q resistance at ss_cold, where that PMOS nearly cuts off
+Xclamp2_p clamp1_p clamp2_p vss rsil w=0.5u l=214u b=0
+Xclamp3_p clamp2_p clamp3_p vss rsil w=0.5u l=214u b=0
+Xclamp4_p clamp3_p shift_p vss rsil w=0.5u l=214u b=0
+Xshort_b_p top_p q0 shift_p vdd sg13_lv_pmos w=0.375u l=0.13u ng=1 as=0.113p ad=0.113p ps=1.35u pd=1.35u ; half a unit, on when q0 is low
+Xshort_a_p top_p q1 shift_p vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.225p ad=0.225p ps=2.1u pd=2.1u ; one unit, on when q1 is low
+Xinject_p shift_p inject_gate vdd vdd sg13_lv_pmos w=11u l=0.5u ng=5 as=3.3p ad=3.3p ps=25u pd=25u ; eleven times its master, which matches the sink at its lower Vsd
+Xlevel1_p shift_p level1_p vss rsil w=0.5u l=71u b=0 ; 3 kOhm level shift
+Xlevel2_p level1_p level2_p vss rsil w=0.5u l=71u b=0
+Xlevel3_p level2_p gate_p vss rsil w=0.5u l=71u b=0
+Xbypass_p shift_p gate_p cap_cmim w=20u l=20u ; 600 fF
+Xsink_p gate_p vsink vss vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u ; eight times the master
+Xsense_p sense gate_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; a sixth of the load
 
 * LOAD N
-Xload_n outn gate_n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.8p ad=1.8p ps=13.8u pd=13.8u
+Xload_n outn gate_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=3.6p ad=3.6p ps=27.6u pd=27.6u
 Xbleed_n outn bias_p vdd vdd sg13_lv_pmos w=30u l=0.16u ng=15 as=9p ad=9p ps=69u pd=69u
-Xseg_c_n outn top_n vss rsil w=0.5u l=36u b=0
-Xseries_n top_n enb upper_n vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=1.8p ad=1.8p ps=13.8u pd=13.8u
-Xseg_b_n upper_n middle_n vss rsil w=0.5u l=71u b=0
-Xshort_b_n upper_n q0 middle_n vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=3p ad=3p ps=23u pd=23u
-Xseg_a1_n middle_n inner_n vss rsil w=0.5u l=71u b=0
-Xseg_a2_n inner_n shift_n vss rsil w=0.5u l=71u b=0
-Xshort_a_n middle_n q1 shift_n vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=3p ad=3p ps=23u pd=23u
-Xinject_n shift_n inject_gate vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u
-Xlevel_n shift_n gate_n vss rsil w=0.5u l=107u b=0
+Xseries_n outn enb top_n vdd sg13_lv_pmos w=10u l=0.13u ng=5 as=3p ad=3p ps=23u pd=23u
+Xfixed_n top_n enb shift_n vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.225p ad=0.225p ps=2.1u pd=2.1u
+Xclamp1_n top_n clamp1_n vss rsil w=0.5u l=214u b=0
+Xclamp2_n clamp1_n clamp2_n vss rsil w=0.5u l=214u b=0
+Xclamp3_n clamp2_n clamp3_n vss rsil w=0.5u l=214u b=0
+Xclamp4_n clamp3_n shift_n vss rsil w=0.5u l=214u b=0
+Xshort_b_n top_n q0 shift_n vdd sg13_lv_pmos w=0.375u l=0.13u ng=1 as=0.113p ad=0.113p ps=1.35u pd=1.35u
+Xshort_a_n top_n q1 shift_n vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.225p ad=0.225p ps=2.1u pd=2.1u
+Xinject_n shift_n inject_gate vdd vdd sg13_lv_pmos w=11u l=0.5u ng=5 as=3.3p ad=3.3p ps=25u pd=25u
+Xlevel1_n shift_n level1_n vss rsil w=0.5u l=71u b=0
+Xlevel2_n level1_n level2_n vss rsil w=0.5u l=71u b=0
+Xlevel3_n level2_n gate_n vss rsil w=0.5u l=71u b=0
 Xbypass_n shift_n gate_n cap_cmim w=20u l=20u
-Xsink_n gate_n vsink vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-Xsense_n sense gate_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xsink_n gate_n vsink vss vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+Xsense_n sense gate_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * SHIFT SERVO
 * The sense devices copy the loads' Vsg. The feed less the sensed current sets the sinks and,
-* through the injector mirror, the shift, so the loads keep their current over process.
+* through the injector mirror, the shift, so the loads keep their current.
 Xsense_diode sense sense vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-Xsteer vsink sense vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; takes the sensed current from the feed
-Xfeed vsink feed_gate vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3 as=1.8p ad=1.8p ps=13.8u pd=13.8u ; 60 uA
-Xsink_master vsink vsink vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; a quarter of Xsink_p
+Xsteer vsink sense vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xfeed vsink feed_gate vdd vdd sg13_lv_pmos w=3.5u l=0.5u ng=2 as=1.05p ad=1.05p ps=8.2u pd=8.2u ; 35 uA
+Xsink_master vsink vsink vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 Xsink_cap vsink vss cap_cmim w=19u l=19u ; dominant pole of the shift servo
 Xfeed_master feed_gate feed_gate vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 Xfeed_ref feed_gate ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 20 uA
-Xinject_copy inject_gate vsink vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; a quarter of Xsink_p
-Xinject_master inject_gate inject_gate vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; a quarter of Xinject_p
+Xinject_copy inject_gate vsink vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xinject_master inject_gate inject_gate vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * DROP SERVO
-* The bleed gate holds the mean of the outputs at the target, a bias current through rsil.
-Xtarget_switch target_top enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u ; opens the target in power-down
-Xtarget_seg1 target_top target1 vss rsil w=0.5u l=71u b=0 ; five units at 40 uA set the drop
-Xtarget_seg2 target1 target2 vss rsil w=0.5u l=71u b=0
-Xtarget_seg3 target2 target3 vss rsil w=0.5u l=71u b=0
-Xtarget_seg4 target3 target4 vss rsil w=0.5u l=71u b=0
-Xtarget_seg5 target4 target vss rsil w=0.5u l=71u b=0
-Xtarget_sink target ib vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u ; 40 uA
+* The bleed gate holds the mean of the outputs at the target, a fixed fraction of vdd, so the bleed
+* stays in triode at every corner.
+Xtarget_top1 vdd target_top1 vss rsil w=0.5u l=178u b=0 ; 5 kOhm above 19 kOhm, so the drop is 0.21 of vdd
+Xtarget_top2 target_top1 target vss rsil w=0.5u l=178u b=0
+Xtarget_bottom1 target target_bottom1 vss rsil w=0.5u l=167u b=0
+Xtarget_bottom2 target_bottom1 target_bottom2 vss rsil w=0.5u l=167u b=0
+Xtarget_bottom3 target_bottom2 target_bottom3 vss rsil w=0.5u l=167u b=0
+Xtarget_bottom4 target_bottom3 target_bottom4 vss rsil w=0.5u l=167u b=0
+Xtarget_bottom5 target_bottom4 target_bottom5 vss rsil w=0.5u l=167u b=0
+Xtarget_bottom6 target_bottom5 target_bottom6 vss rsil w=0.5u l=167u b=0
+Xtarget_bottom7 target_bottom6 target_bottom7 vss rsil w=0.5u l=167u b=0
+Xtarget_bottom8 target_bottom7 target_foot vss rsil w=0.5u l=167u b=0
+Xtarget_switch target_foot en_loc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; opens the divider in power-down
 Xerror_a1 error_a target error_tail vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; small, since the outputs carry the other side
 Xerror_a2 error_a target error_tail vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xerror_b1 error_b outp error_tail vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -75,7 +85,7 @@ Xerror_tail error_tail ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p 
 Xerror_cap bias_p vss cap_cmim w=10u l=10u ; dominant pole of the drop servo
 
 * BIAS
-Xreference ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 20 uA at 10 uA/um
+Xreference ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 20 uA
 
 * POWER-DOWN
 Xenable_n en_loc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
