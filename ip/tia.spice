@@ -10,7 +10,7 @@ XMl vtia pg vdd vdd sg13_lv_pmos w=64u l=0.3u ng=32 as=19.2p ad=19.2p ps=128.6u 
 * crossings (ss_high_cold, ff_wcs_cold).
 XRfa vtia mid vss rsil w=0.5u l=103.5u b=0 ; half of Rf, 2.9 kOhm in all
 XRfb mid iin vss rsil w=0.5u l=103.5u b=0 ; matches XRfa
-XCmid mid vss cap_cmim w=4u l=4u ; 24 fF
+XCmid mid vss cap_cmim w=2u l=2u ; 6 fF
 Cw_iin iin vss 5f ; wire
 Cw_vtia vtia vss 5f ; wire
 
