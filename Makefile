@@ -1,13 +1,13 @@
 DATA_PARAMS = .param data_start=100n bit_time=0.8n data_seed=1 data_bits=825 i_high=10u edge_time=100p
 
-.PHONY: burst test unit signoff corners crossings plots
+.PHONY: burst test unit layout signoff corners crossings plots layout_plots
 
 # MAIN JOB
 burst:
 	signoff sim signoff/hemrx.toml burst --corner tt --out build/burst
 
 # CI
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	tclsh tests/run.tcl
@@ -15,6 +15,18 @@ unit:
 signoff:
 	@status=0; signoff run signoff/hemrx.toml || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# LAYOUT
+# Each drawn block is built from its Magic script into build/layout.
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl ip/%.spice
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 \
+		|| { cat $*.log; exit 1; }
+	test -s $@ || { cat build/layout/$*.log; echo "layout: $* wrote no GDS"; exit 1; }
 
 # Outside CI: the ac bench at the five corners
 corners:
@@ -34,3 +46,9 @@ bench/burst_data.inc: scripts/prbs7.tcl Makefile
 plots:
 	signoff sim signoff/hemrx.toml ac burst --corner tt --samples 0 --out build/plots
 	tclsh scripts/plots.tcl build/plots
+
+# Outside CI: a picture of each drawn block
+layout_plots: layout
+	for cell in $(patsubst build/layout/%.gds,%,$(LAYOUTS)); do \
+		tclsh scripts/layout_png.tcl build/layout/$$cell.gds $$cell doc/$${cell}_layout.png || exit 1; \
+	done
