@@ -49,6 +49,8 @@ let drop_max = 0
 let drop_min = 10
 let sat_min = 10
 let idd_ma = 0
+let peak_first = 0
+let peak_last = 0
 foreach setting 0 1 2 3
   let q1_value = floor($setting / 2)
   let q0_value = $setting - 2 * q1_value
@@ -87,6 +89,12 @@ foreach setting 0 1 2 3
   echo "lim1_gain_q$setting = $&gain_dc"
   echo "lim1_bw_ghz_q$setting = $&bandwidth_ghz"
   echo "lim1_peak_db_q$setting = $&peak_db"
+  if $setting = 0
+    let const.peak_first = peak_db
+  end
+  if $setting = 3
+    let const.peak_last = peak_db
+  end
 end
 let drop_max_mv = const.drop_max * 1e3
 let drop_min_mv = const.drop_min * 1e3
@@ -96,6 +104,11 @@ echo "lim1_drop_mv = $&drop_max_mv"
 echo "lim1_drop_min_mv = $&drop_min_mv"
 echo "lim1_sat_mv = $&sat_mv"
 echo "lim1_idd_ma = $&idd_ma"
+
+* Q RANGE
+* Peaking at setting 3 less that at setting 0, so a Q control that runs backwards reads negative.
+let q_range_db = const.peak_last - const.peak_first
+echo "lim1_q_range_db = $&q_range_db"
 
 * POWER-DOWN
 alterparam enlevel = 0

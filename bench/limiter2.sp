@@ -53,6 +53,8 @@ let drop_max = 0
 let drop_min = 10
 let sat_min = 10
 let idd_ma = 0
+let peak_first = 0
+let peak_last = 0
 foreach setting 0 1 2 3
   let q1_value = floor($setting / 2)
   let q0_value = $setting - 2 * q1_value
@@ -91,6 +93,12 @@ foreach setting 0 1 2 3
   echo "lim2_gain_q$setting = $&gain_dc"
   echo "lim2_bw_ghz_q$setting = $&bandwidth_ghz"
   echo "lim2_peak_db_q$setting = $&peak_db"
+  if $setting = 0
+    let const.peak_first = peak_db
+  end
+  if $setting = 3
+    let const.peak_last = peak_db
+  end
 end
 let drop_max_mv = const.drop_max * 1e3
 let drop_min_mv = const.drop_min * 1e3
@@ -100,6 +108,11 @@ echo "lim2_drop_mv = $&drop_max_mv"
 echo "lim2_drop_min_mv = $&drop_min_mv"
 echo "lim2_sat_mv = $&sat_mv"
 echo "lim2_idd_ma = $&idd_ma"
+
+* Q RANGE
+* Peaking at setting 3 less that at setting 0, so a Q control that runs backwards reads negative.
+let q_range_db = const.peak_last - const.peak_first
+echo "lim2_q_range_db = $&q_range_db"
 
 * POWER-DOWN
 alterparam enlevel = 0

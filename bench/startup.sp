@@ -40,12 +40,12 @@ meas tran bias_final avg ibias from=450n to=500n
 meas tran buf_final avg ibuf from=450n to=500n
 let idd_mark = 0.9 * idd_final
 meas tran t_start when idd=idd_mark rise=1 from=300n
-* The final currents are read against their typical figures at tt (5.25 mA in all, 150 uA in the
+* The final currents are read against their typical figures at tt (7.55 mA in all, 122 uA in the
 * bias block), so a core that never starts fails here, whatever its timing reads.
 let start_ns = (t_start - 300.05e-9) * 1e9
-let start_idd_ratio = idd_final / 5.25e-3
-let start_bias_ratio = bias_final / 150e-6
-let start_buf_ratio = buf_final / 2.4e-3
+let start_idd_ratio = idd_final / 7.55e-3
+let start_bias_ratio = bias_final / 122e-6
+let start_buf_ratio = buf_final / 2.39e-3
 print start_ns start_idd_ratio start_bias_ratio start_buf_ratio
 
 * SUPPLY RAMP WITH ENABLE ALREADY HIGH
@@ -62,9 +62,9 @@ meas tran buf_final avg ibuf from=250n to=300n
 let idd_mark = 0.9 * idd_final
 meas tran t_start when idd=idd_mark rise=last
 let start_ns = (t_start - 18e-9) * 1e9
-let start_idd_ratio = idd_final / 5.25e-3
-let start_bias_ratio = bias_final / 150e-6
-let start_buf_ratio = buf_final / 2.4e-3
+let start_idd_ratio = idd_final / 7.55e-3
+let start_bias_ratio = bias_final / 122e-6
+let start_buf_ratio = buf_final / 2.39e-3
 print start_ns start_idd_ratio start_bias_ratio start_buf_ratio
 .endc
 

@@ -87,3 +87,76 @@ the run that covers it. Where a run is not built yet, the case is on the pending
        fast phase set on the time constant with data present, and a wake-up run with a three-sigma
        integrator offset added.
      - burst bench (settling with data, final offset), pending list.
+   * - R8
+     - The load PMOS sat in triode at every corner (limiter1 at tt: Vsd 0.178 V against Vdsat 0.330
+       V), because the follower's Vgs plus I x Rq exceeded |Vtp|. The bleed's conductance was most of
+       the output's, and the Q setting moved the peaking by under 0.1 dB.
+     - high
+     - The follower is gone. A servo sets the shift from the output to the load gate from a sensed
+       copy of the load's Vsg, and the Q string (triode PMOS units with an rsil clamp) carries no DC
+       current. The load is now saturated (35 to 89 mV of margin at the five corners). The Q range
+       is still 0.05 dB at tt, against the 1 dB asked.
+     - limiter benches at every corner (project rows limiter1_saturation and limiter2_saturation,
+       at least 30 mV; limiter1_q_range and limiter2_q_range at tt, pending), crossing run 1.
+   * - R9
+     - The load drop followed the PMOS while the shift followed the NMOS, so a drop tuned to 0.25 V
+       at ss_cold fell near 0.12 V at ff_hot, and limiter2 read 284 to 324 mV at the slow-PMOS
+       crossings.
+     - high
+     - A drop servo drives the bleed gates so that the mean of the outputs sits at a fixed 0.21 of
+       vdd below vdd, from an rsil divider. The drop is 219 to 273 mV at every corner and crossing.
+     - row load_drop at ss_cold, project row load_drop_min at every corner, the limiters' own rows
+       in the drawn-stage configuration, headroom bench in crossing run 1.
+   * - R10
+     - NMOS Q switches at node g barely conducted at ss_cold (4.65 kOhm for 2/0.13 um).
+     - high
+     - The Q elements are PMOS units in triode between the output and the shift node, whose gates
+       are the setting bits, with a 12 kOhm rsil clamp beside them for ss_cold.
+     - limiter benches print the peaking at every setting at every corner, crossing run 1.
+   * - R11
+     - The integrator's mirror poles near its crossover lifted the passband 2 to 3 dB near 10 MHz,
+       and the ac bench read its reference at 100 MHz, under the bump.
+     - high
+     - The ac bench's reference is the largest response. The stability bench prints the closed
+       loop's peaking over the open chain in both phases, held by the project row loop_peaking.
+       The mirror poles are covered under R18.
+     - ac and stability benches at every corner.
+   * - R12
+     - The startup row passed with a dead bias core, since its mark came from the run's own final
+       current.
+     - high
+     - The startup bench reads the final supply current and the bias block's current against their
+       typical figures at tt (project rows startup_current and startup_bias).
+     - those rows, and the planted fault tests/faults/dead_startup.patch (injector gate on vss),
+       which the startup_current row catches.
+   * - R13
+     - The ringing window started 2 ns after the step and missed the overshoot.
+     - medium
+     - The stability bench holds the offset loop at its own operating level for the step and
+       starts the window at the step.
+     - stability bench (row ringing) at every corner.
+   * - R14
+     - Power-down current flowed in limiter2's and the buffer's tails, under pairs whose inputs
+       floated near vdd.
+     - medium
+     - Both limiters pull their outputs to vss in power-down and the buffer's tail reference is
+       switched off.
+     - powerdown bench, which prints each block's share at ff_hot (row powerdown); the blocks'
+       benches at the crossings (run 1).
+   * - R15
+     - A chain that limits starved the offset loop, since the buffer's incremental gain fell to
+       0.58 at 55 kOhm.
+     - high
+     - The buffer's incremental gain at its data levels is printed by its bench (0.79 to 0.82 at
+       the crossings), and the chain's Zt by the ac bench at every corner. The burst bench prints
+       the settling time constant with data.
+     - ac bench (zt_kohm) and burst bench (settle_tau_ns) at every corner, buffer bench in
+       crossing run 1.
+   * - R19
+     - limiter2 was benched into 25 fF where the buffer loads it with about 86 fF.
+     - high
+     - The limiter benches drive the real next stages (limiter1 into limiter2 and the buffer,
+       limiter2 into the buffer). The buffer's pair was halved to 30 um (59 to 68 fF at the
+       crossings), its tail set from a local rsil reference so that its gain rises where rsil is
+       low, and the TIA has a capacitor at the midpoint of Rf.
+     - limiter and buffer benches, ac bench at every corner, crossing run 1.
