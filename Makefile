@@ -13,7 +13,9 @@ unit:
 	tclsh tests/run.tcl
 
 signoff:
-	@status=0; signoff run signoff/hemrx.toml || status=$$?; \
+	@status=0; \
+	signoff run signoff/limiters.toml || status=$$?; \
+	signoff run signoff/hemrx.toml || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # LAYOUT

@@ -1,6 +1,8 @@
 * HEMRX burst: power-down, wake-up and PRBS7 at 1.25 Gb/s
 .include ../ip/hemrx.spice
 .include burst_data.inc
+.param integrator_offset=0
+.csparam integrator_offset={integrator_offset}
 
 xdut vdd 0 iin en q1 q0 outp outn hemrx
 vdd vdd 0 {vdd}
@@ -23,6 +25,12 @@ cloadn outn 0 100f
 .save v(outp) v(outn)
 
 .control
+* An offset on one side of the integrator's input pair, for the wake-up with a three-sigma
+* integrator. Left alone at zero, so a mismatch sample keeps its own draw there.
+if integrator_offset <> 0
+  alter @n.xdut.xcore.xloop.xminp.nsg13_lv_nmos[delvto] = integrator_offset
+end
+
 * the stop time is data_start + data_bits x bit_time of burst_data.inc
 tran 20p 760n
 let diff = v(outp) - v(outn)

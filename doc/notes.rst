@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while bringing up the first transistor cut at the typical corner,
-with its cause and the fix that went in. Figures are schematic, from ``signoff sim`` runs of the
+Each entry is a failure met while bringing up the receiver, first at the typical corner and then
+over the corners, with its cause and the fix that went in. Figures are schematic, from ``signoff sim`` runs of the
 named bench, at tt unless a corner is named. Figures from scratch decks that are not kept in the
 project say so.
 
@@ -18,6 +18,13 @@ TIA
 - A double injection at the gain device's gate gave a wrong loop gain, because Cgd bridges the
   break. The TIA's phase margin is taken from the closed-loop damping instead, which on a linear
   model of the stage reads 5 to 15 degrees below the gain device's return ratio.
+- A 4 x 4 um cap_cmim at the midpoint of Rf (24 fF) gave 9.7% ringing at ff_hot (stability
+  bench) and no more chain bandwidth than 2 x 2 um. It is 2 x 2 um (6 fF), which leaves the ringing
+  budget to the limiters.
+- The TIA alone reaches 1.29 GHz at ss_hot (tia bench at the five corners, with the 5 uA mean and
+  limiter1 as its load), just under the 1.3 GHz aimed at. A 2.5 x 2.5 um midpoint capacitor gave
+  1.30 GHz there with 0.94 dB of peaking at ff_cold (tia bench at ss_hot and ff_cold, not kept), too
+  little to matter to the chain, so the capacitor stays at 2 x 2 um.
 
 Bias
 ----
@@ -39,6 +46,28 @@ Limiters
   capacitance at node g in place of Rq gave 0.7 dB of range (limiter benches on a scratch copy, not
   kept) but left feedback-resistance Q control, which the specification names, so it was not taken.
 
+Over the corners, three attempts were made on the limiter loads to meet the saturation margin, the
+drop and a Q range of 1 dB at tt together. Each is kept here with its figures.
+
+- Attempt 1 (replica-set drop and shift, a Q string that carries no DC): the Q setting moved the
+  peaking by about 2 dB at tt (limiter benches), but the ringing at Q setting 3 read 59 to 115% over
+  the five corners (stability bench). The peaking that gave the range was far more than the chain
+  can take.
+- Attempt 2 (no replicas, a drop servo on the outputs and a shift servo on the load gates): ringing
+  5.9% at tt and 18% at ff_hot (stability bench), and no Q range left (limiter benches).
+- Attempt 3, the one in the tree (the drop target from a vdd divider at 0.21 of vdd, a Q string of
+  triode PMOS units with a 12 kOhm rsil clamp, limiter2 on a 16 um pair at 1.8 mA): ringing 2 to 5%
+  at the five corners, drop 227 to 268 mV, load saturated by 35 to 89 mV (limiter benches at the five
+  corners), but a Q range of 0.05 dB for limiter1 and 0.03 dB for limiter2 at tt. The rows
+  limiter1_q_range and limiter2_q_range stay on the pending list. With 0.55 to 0.65 mA a side through
+  PMOS inside 0.22 V, the bleed is wide and in triode and holds most of the output conductance, so
+  the load's inductive part is small. In these three attempts a Q range that shows in the peaking
+  came only with ringing over the 10% row.
+- At the crossing ff_low_hot the load's margin is 2.6 mV in limiter1 and 6.5 mV in limiter2
+  (crossing run 1 in the crossing corners document), against 30 mV. Fast PMOS at 100 C need the
+  least Vsg, and the drop target, a fixed fraction of a low supply, leaves the least Vsd. It is on
+  the pending list.
+
 Buffer
 ------
 
@@ -46,6 +75,11 @@ Buffer
   volt. The pair is 48 um with 265 Ohm loads (gain 1.59, buffer bench).
 - The outputs differed by 7 mV (buffer bench) from unequal load lengths (74 and 70 um). Both are 74
   um.
+- The first rework of the buffer (30 um pair) took its tail from an rsil to vdd, so the tail
+  current and the gain followed the supply, which a review of the change showed. The tail now
+  copies a Vgs over an rsil, with a replica of the pair's source, so the gain rises where rsil is
+  low and holds within a few percent over supply (buffer bench in crossing run 1: gain 1.71 to 2.19,
+  incremental gain 0.79 to 0.82 of the small-signal figure at the data levels).
 
 Offset loop
 -----------
