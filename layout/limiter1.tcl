@@ -1,0 +1,478 @@
+units microns
+load limiter1 -force
+cellname delete (UNNAMED)
+box 0 0 0 0
+
+# FLOORPLAN
+# Every block stands on y = 0 above a channel of horizontal Metal3 tracks, one a net.
+# Terminals drop straight down to their track: gates, taps and resistor heads on Metal2,
+# sources and drains on Metal4. The capacitors lie under the channel and rise on Metal4
+# inside the x range of a resistor array, where nothing drops on Metal4 from above.
+set cursor 0.0
+set drops {}
+set rises {}
+set column 1.92                 ;# rsil pitch, adjacent guard rings shared
+set apart 0.92                  ;# more between columns of unequal height, whose ring contacts differ
+set track_top -2.0
+set track_pitch 0.6
+
+proc rect {layer x0 y0 x1 y1} {
+    box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc pad {layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc drop {net layer x y} {
+    lappend ::drops [list $net $layer $x $y]
+}
+
+proc rise {net x y} {
+    lappend ::rises [list $net $x $y]
+}
+
+# Each cell is generated away from the others and then moved, or an identical one already
+# placed at the same spot refuses it.
+set spot 0
+proc spot {} {
+    incr ::spot
+    set x [expr {-5000.0 - 50.0 * $::spot}]
+    box $x -5000 $x -5000
+}
+
+proc point {label} {
+    findlabel $label
+    lassign [box values] x y
+    return [list $x $y]
+}
+
+proc gap {width} {
+    set ::cursor [expr {$::cursor + $width}]
+}
+
+# MOS
+# Gate contacts face the channel. Contacts of even index take one net and odd the other;
+# with several fingers each set is tied by a Metal3 strap across the diffusion.
+proc mos {name model w l nf gate even odd} {
+    spot
+    # Long fingers get shorter contact vias, which keeps their Metal2 clear of the gate straps.
+    # Narrow single fingers take no ring and no generated gate via: the generator puts that via
+    # too near the contacts, so the gate gets its own via further out.
+    set cover [expr {$l >= 0.5 && $nf > 1 ? 80 : 100}]
+    set narrow [expr {$nf == 1 && $w <= 0.5}]
+    if {$narrow} {
+        magic::gencell sg13g2::$model $name w $w l $l nf 1 topc 0 botc 1 guard 0 viagate 0
+    } else {
+        magic::gencell sg13g2::$model $name w $w l $l nf $nf topc 1 botc 1 guard 1 \
+            conn_gates [expr {$nf > 1}] viasrc $cover viadrn $cover
+    }
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    set margin [expr {$narrow ? 0.8 : 0.0}]
+    move to [expr {$::cursor + $margin}] 0
+    set left $::cursor
+    set ::cursor [expr {$::cursor + $x1 - $x0 - 0.01 + 2 * $margin}]
+    select clear
+    # the well of a ringless PMOS joins its neighbours' wells and their taps
+    if {$narrow && $model eq "sg13_lv_pmos"} {
+        rect nwell [expr {$left - 0.02}] 0 [expr {$::cursor + 0.02}] [expr {$y1 - $y0}]
+    }
+
+    set pitch [expr {$l + 0.38}]
+    lassign [point $name/[expr {$nf > 1 ? "D0" : "D"}]] xs ys
+    lassign [point $name/G] xg yg
+    set xg [expr {$xs + $pitch / 2.0}]
+    set yg [expr {$ys - abs($yg - $ys)}]
+
+    if {$nf == 1} {
+        foreach k {0 1} net [list $even $odd] {
+            set x [expr {$xs + $k * $pitch}]
+            set out [expr {$k ? 1 : -1}]
+            if {$w < 0.5} {
+                set outer [expr {$x + $out * 0.25}]
+                rect metal1 [expr {min($x, $outer)}] [expr {$ys - 0.12}] [expr {max($x, $outer)}] [expr {$ys + 0.12}]
+            }
+            set edge [expr {$x + $out * 0.1}]
+            set outer [expr {$x + $out * 0.35}]
+            rect metal2 [expr {min($edge, $outer)}] [expr {$ys - 0.25}] [expr {max($edge, $outer)}] [expr {$ys + 0.25}]
+            rect metal3 [expr {$x - 0.1}] [expr {$ys - 0.4}] [expr {$x + 0.1}] [expr {$ys + 0.4}]
+            cut via2 $x $ys
+            cut via3 $x $ys
+            drop $net metal4 $x $ys
+        }
+        if {!$narrow} {
+            set top [expr {2 * $ys - $yg}]
+            rect metal2 [expr {$xg - 0.1}] $top [expr {$xg + 0.1}] [expr {$top + 0.65}]
+        }
+    } else {
+        foreach parity {0 1} net [list $even $odd] {
+            set y [expr {$ys + ($parity ? 0.3 : -0.3)}]
+            set last [expr {$nf - ($nf - $parity) % 2}]
+            set low [expr {$xs + $parity * $pitch - 0.15}]
+            set high [expr {$xs + $last * $pitch + 0.15}]
+            set short [expr {max(0.0, (0.8 - ($high - $low)) / 2.0)}]
+            rect metal3 [expr {$low - $short}] [expr {$y - 0.1}] [expr {$high + $short}] [expr {$y + 0.1}]
+            for {set k $parity} {$k <= $nf} {incr k 2} {
+                cut via2 [expr {$xs + $k * $pitch}] $y
+            }
+            set x [expr {$xs + $parity * $pitch}]
+            cut via3 $x $y
+            drop $net metal4 $x $y
+        }
+    }
+    if {$narrow} {
+        rect metal1 [expr {$xg - 0.15}] [expr {$yg - 0.31}] [expr {$xg + 0.15}] [expr {$yg + 0.08}]
+        cut via1 $xg [expr {$yg - 0.2}]
+        drop $gate metal2 $xg [expr {$yg - 0.2}]
+        return
+    }
+    drop $gate metal2 $xg $yg
+
+    # guard ring to its supply, from its lower left corner
+    set xr [expr {$left + 0.46}]
+    set yr 0.46
+    pad metal1 $xr $yr
+    cut via1 $xr $yr
+    drop [expr {$model eq "sg13_lv_pmos" ? "vdd" : "vss"}] metal2 $xr $yr
+}
+
+# RSIL
+# A bar is centred on x with the lower edge of its ring at y0; it returns its heads, lower first.
+proc bar {name l x y0} {
+    spot
+    magic::gencell sg13g2::rsil $name w 0.5 l $l res_diff_spacing 0.63 end_spacing 0.63 bar 0
+    select cell $name
+    lassign [box values] x0 y0c x1 y1
+    move to [expr {$x - ($x1 - $x0) / 2.0}] [expr {$y0 - 0.46}]
+    select clear
+    set heads [list [point $name/R2] [point $name/R1]]
+    foreach head $heads {
+        lassign $head xh yh
+        rect metal2 [expr {$xh - 0.18}] [expr {$yh - 0.25}] [expr {$xh + 0.18}] [expr {$yh + 0.25}]
+    }
+    return $heads
+}
+
+proc head_drop {net head} {
+    drop $net metal2 {*}$head
+}
+
+# Metal2 between two heads at the same height, or along one column
+proc link {a b} {
+    lassign $a xa ya
+    lassign $b xb yb
+    rect metal2 [expr {min($xa, $xb) - 0.18}] [expr {min($ya, $yb) - 0.15}] \
+        [expr {max($xa, $xb) + 0.18}] [expr {max($ya, $yb) + 0.15}]
+}
+
+# Metal3 bridge over other columns, at height y outside the array
+proc bridge {a b y} {
+    lassign $a xa ya
+    lassign $b xb yb
+    foreach x [list $xa $xb] yh [list $ya $yb] {
+        rect metal2 [expr {$x - 0.1}] [expr {min($yh, $y) - 0.15}] [expr {$x + 0.1}] [expr {max($yh, $y) + 0.15}]
+        cut via2 $x $y
+    }
+    rect metal3 [expr {min($xa, $xb) - 0.15}] [expr {$y - 0.1}] [expr {max($xa, $xb) + 0.15}] [expr {$y + 0.1}]
+}
+
+# Both heads of a dummy go to its ring, so the dummy is shorted.
+proc dummy {name l x} {
+    foreach head [bar $name $l $x 0] side {-1 1} {
+        lassign $head xh yh
+        set ye [expr {$side < 0 ? 0 : $yh + 0.86}]
+        rect metal1 [expr {$xh - 0.23}] [expr {min($yh, $ye) - 0.08}] [expr {$xh + 0.23}] [expr {max($yh, $ye) + 0.08}]
+    }
+}
+
+# Ring of an array to vss, from its lower left corner
+proc ring_drop {x} {
+    pad metal1 $x 0
+    cut via1 $x 0
+    drop vss metal2 $x 0
+}
+
+# CMIM
+# The plate lies under the channel with its top edge at y_top. The bottom plate (Metal5) leaves
+# by a tab at x_bottom, the top plate by a TopMetal1 strap to a via stack at x_top.
+proc cap {name side top bottom x_left y_top x_top x_bottom} {
+    spot
+    magic::gencell sg13g2::cap_cmim $name w $side l $side
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    set height [expr {$y1 - $y0}]
+    move to $x_left [expr {$y_top - $height}]
+    select clear
+    set centre [expr {$y_top - $height / 2.0}]
+
+    rect metal5 [expr {$x_bottom - 0.3}] [expr {$y_top - 0.3}] [expr {$x_bottom + 0.3}] [expr {$y_top + 1.0}]
+    cut via4 $x_bottom [expr {$y_top + 0.7}]
+    rect metal4 [expr {$x_bottom - 0.1}] [expr {$y_top + 0.55}] [expr {$x_bottom + 0.1}] [expr {$y_top + 0.85}]
+    rise $bottom $x_bottom [expr {$y_top + 0.7}]
+
+    set y_stack [expr {$y_top + 2.4}]
+    rect metal6 [expr {$x_top - 0.9}] $centre [expr {$x_top + 0.9}] [expr {$y_stack + 0.82}]
+    spot
+    magic::gencell sg13g2::via ${name}_top metalbot metal4 metaltop metal6
+    select cell ${name}_top
+    lassign [box values] x0 y0 x1 y1
+    move to [expr {$x_top - ($x1 - $x0) / 2.0}] [expr {$y_stack - ($y1 - $y0) / 2.0}]
+    select clear
+    rise $top $x_top $y_stack
+}
+
+# DIVIDER
+# Ten bars in a snake between dummies, every tap at the lower end.
+set x [expr {$cursor + $column / 2.0}]
+ring_drop [expr {$x - $column / 2.0}]
+dummy Xtarget_dummy_left 178 $x
+set divider_left $cursor
+set heads {}
+foreach {name l} {Xtarget_top1 178 Xtarget_top2 178 Xtarget_bottom1 167 Xtarget_bottom2 167
+    Xtarget_bottom3 167 Xtarget_bottom4 167 Xtarget_bottom5 167 Xtarget_bottom6 167
+    Xtarget_bottom7 167 Xtarget_bottom8 167} {
+    set x [expr {$x + $column + ($name eq "Xtarget_bottom1" ? $apart : 0)}]
+    lappend heads [bar $name $l $x 0]
+}
+set x [expr {$x + $column}]
+dummy Xtarget_dummy_right 167 $x
+set cursor [expr {$x + $column / 2.0}]
+set divider_right $cursor
+foreach {a b} {0 1 2 3 4 5 6 7 8 9} {
+    link [lindex $heads $a 1] [lindex $heads $b 1]
+}
+foreach {a b} {1 2 3 4 5 6 7 8} {
+    link [lindex $heads $a 0] [lindex $heads $b 0]
+}
+head_drop vdd [lindex $heads 0 0]
+head_drop target [lindex $heads 1 0]
+head_drop target_foot [lindex $heads 9 0]
+gap 1.5
+
+# DROP SERVO, SHIFT SERVO AND POWER-DOWN
+mos Xtarget_switch sg13_lv_nmos 2 0.13 1 en_loc target_foot vss
+mos Xenable_n sg13_lv_nmos 0.5 0.13 1 enb en_loc vss
+mos Xerror_tail sg13_lv_nmos 2 0.5 1 ib error_tail vss
+mos Xerror_a1 sg13_lv_nmos 1 0.13 1 target error_a error_tail
+mos Xerror_a2 sg13_lv_nmos 1 0.13 1 target error_a error_tail
+mos Xerror_mirror sg13_lv_nmos 1 0.5 1 error_m error_m vss
+mos Xerror_down sg13_lv_nmos 1 0.5 1 error_m bias_p vss
+mos Xpark_error_m sg13_lv_nmos 1 0.13 1 enb error_m vss
+mos Xreference sg13_lv_nmos 2 0.5 1 ib ib vss
+mos Xfeed_ref sg13_lv_nmos 2 0.5 1 ib feed_gate vss
+mos Xsense_diode sg13_lv_nmos 1 0.5 1 sense sense vss
+mos Xsteer sg13_lv_nmos 1 0.5 1 sense vsink vss
+mos Xsink_master sg13_lv_nmos 0.5 0.26 1 vsink vsink vss
+mos Xinject_copy sg13_lv_nmos 0.5 0.26 1 vsink inject_gate vss
+mos Xpark_vsink sg13_lv_nmos 1 0.13 1 enb vsink vss
+mos Xpark_sense sg13_lv_nmos 1 0.13 1 enb sense vss
+gap 1.0
+mos Xenable_p sg13_lv_pmos 1 0.13 1 enb en_loc vdd
+mos Xerror_load_a sg13_lv_pmos 2 0.5 1 error_a error_a vdd
+mos Xerror_load_b sg13_lv_pmos 2 0.5 1 error_b error_b vdd
+mos Xerror_up sg13_lv_pmos 2 0.5 1 error_b bias_p vdd
+mos Xerror_turn sg13_lv_pmos 2 0.5 1 error_a error_m vdd
+mos Xpark_bias_p sg13_lv_pmos 1 0.13 1 en_loc bias_p vdd
+mos Xpark_error_a sg13_lv_pmos 1 0.13 1 en_loc error_a vdd
+mos Xpark_error_b sg13_lv_pmos 1 0.13 1 en_loc error_b vdd
+mos Xfeed sg13_lv_pmos 1.75 0.5 2 feed_gate vdd vsink
+mos Xfeed_master sg13_lv_pmos 2 0.5 1 feed_gate feed_gate vdd
+mos Xinject_master sg13_lv_pmos 1 0.5 1 inject_gate inject_gate vdd
+mos Xpark_feed_gate sg13_lv_pmos 1 0.13 1 en_loc feed_gate vdd
+mos Xpark_inject_gate sg13_lv_pmos 1 0.13 1 en_loc inject_gate vdd
+
+# Q SWITCHES AND SHIFT INJECTION
+# Beside the clamp ends of the Q array.
+foreach side {p n} {
+    mos Xfixed_$side sg13_lv_pmos 0.75 0.13 1 enb top_$side shift_$side
+    mos Xshort_b_$side sg13_lv_pmos 0.375 0.13 1 q0 top_$side shift_$side
+    mos Xshort_a_$side sg13_lv_pmos 0.75 0.13 1 q1 top_$side shift_$side
+}
+mos Xinject_p sg13_lv_pmos 2.2 0.5 5 inject_gate vdd shift_p
+mos Xinject_n sg13_lv_pmos 2.2 0.5 5 inject_gate vdd shift_n
+gap 1.5
+
+# Q ARRAY
+# Clamp bars in common centroid (p n n p p n n p) between the shift and level columns of
+# both sides. Each level string runs up one column (level1, level2) and down the next
+# (level3) to the load gate at the lower end, so shift and gate meet the channel.
+set x [expr {$cursor + $column / 2.0}]
+ring_drop [expr {$x - $column / 2.0}]
+dummy Xq_dummy_left 214 $x
+set q_left $cursor
+set clamp [dict create]
+foreach {name} {Xclamp1_p Xclamp1_n Xclamp2_n Xclamp2_p Xclamp3_p Xclamp3_n Xclamp4_n Xclamp4_p} {
+    set x [expr {$x + $column}]
+    dict set clamp $name [bar $name 214 $x 0]
+}
+set x [expr {$x + $column + $apart}]
+set level [dict create]
+dict set level Xlevel1_p [bar Xlevel1_p 71 $x 0]
+dict set level Xlevel2_p [bar Xlevel2_p 71 $x 73.12]
+set x [expr {$x + $column}]
+dict set level Xlevel1_n [bar Xlevel1_n 71 $x 0]
+dict set level Xlevel2_n [bar Xlevel2_n 71 $x 73.12]
+set x [expr {$x + $column}]
+dict set level Xlevel3_n [bar Xlevel3_n 71 $x 0]
+set x [expr {$x + $column}]
+dict set level Xlevel3_p [bar Xlevel3_p 71 $x 0]
+set x [expr {$x + $column + $apart}]
+dummy Xq_dummy_right 214 $x
+set cursor [expr {$x + $column / 2.0}]
+set q_right $cursor
+
+proc head {table name end} {
+    return [lindex [dict get $table $name] [expr {$end eq "top" ? 1 : 0}]]
+}
+set y_over [expr {[lindex [head $clamp Xclamp1_p top] 1] + 1.6}]
+set y_under -1.0
+
+# clamp strings
+bridge [head $clamp Xclamp1_p top] [head $clamp Xclamp2_p top] $y_over
+link [head $clamp Xclamp2_p bottom] [head $clamp Xclamp3_p bottom]
+bridge [head $clamp Xclamp3_p top] [head $clamp Xclamp4_p top] $y_over
+link [head $clamp Xclamp1_n top] [head $clamp Xclamp2_n top]
+bridge [head $clamp Xclamp2_n bottom] [head $clamp Xclamp3_n bottom] $y_under
+link [head $clamp Xclamp3_n top] [head $clamp Xclamp4_n top]
+head_drop top_p [head $clamp Xclamp1_p bottom]
+head_drop top_n [head $clamp Xclamp1_n bottom]
+link [head $clamp Xclamp4_p bottom] [head $level Xlevel1_p bottom]
+head_drop shift_p [head $clamp Xclamp4_p bottom]
+head_drop shift_n [head $clamp Xclamp4_n bottom]
+head_drop shift_n [head $level Xlevel1_n bottom]
+
+# level strings
+foreach side {p n} {
+    link [head $level Xlevel1_$side top] [head $level Xlevel2_$side bottom]
+}
+lassign [head $level Xlevel2_n top] xa ya
+lassign [head $level Xlevel3_n top] xb yb
+link [list $xa $ya] [list $xb $ya]
+link [list $xb $ya] [list $xb $yb]
+lassign [head $level Xlevel2_p top] xa ya
+lassign [head $level Xlevel3_p top] xb yb
+set y_level [expr {$ya + 1.6}]
+rect metal2 [expr {$xa - 0.1}] [expr {$ya - 0.15}] [expr {$xa + 0.1}] [expr {$y_level + 0.15}]
+cut via2 $xa $y_level
+rect metal3 [expr {$xa - 0.15}] [expr {$y_level - 0.1}] [expr {$xb + 0.1}] [expr {$y_level + 0.1}]
+rect metal3 [expr {$xb - 0.1}] [expr {$yb - 0.15}] [expr {$xb + 0.1}] [expr {$y_level + 0.1}]
+cut via2 $xb $yb
+head_drop gate_p [head $level Xlevel3_p bottom]
+head_drop gate_n [head $level Xlevel3_n bottom]
+gap 1.5
+
+# LOAD GATES
+mos Xsink_p sg13_lv_nmos 2 0.26 2 vsink vss gate_p
+mos Xsink_n sg13_lv_nmos 2 0.26 2 vsink vss gate_n
+gap 1.0
+mos Xpark_gate_p sg13_lv_pmos 1 0.13 1 en_loc gate_p vdd
+mos Xsense_p sg13_lv_pmos 2 0.13 1 gate_p sense vdd
+mos Xsense_n sg13_lv_pmos 2 0.13 1 gate_n sense vdd
+mos Xpark_gate_n sg13_lv_pmos 1 0.13 1 en_loc gate_n vdd
+
+# LOADS
+# Loads in three-finger units, ABBA; bleeds in five-finger units, p n n p p n.
+# The outputs take the odd contacts.
+foreach side {p n n p} index {1 1 2 2} {
+    mos Xload_${side}_$index sg13_lv_pmos 2 0.13 3 gate_$side vdd out$side
+}
+mos Xseries_p sg13_lv_pmos 2 0.13 5 enb top_p outp
+mos Xseries_n sg13_lv_pmos 2 0.13 5 enb top_n outn
+foreach side {p n n p p n} index {1 1 2 2 3 3} {
+    mos Xbleed_${side}_$index sg13_lv_pmos 2 0.16 5 bias_p vdd out$side
+}
+gap 1.0
+
+# INPUT PAIR
+# Two-finger units, ABBA, sources outside.
+foreach side {p n n p} index {1 1 2 2} {
+    set drain [expr {$side eq "p" ? "outn" : "outp"}]
+    mos Xin_${side}_$index sg13_lv_nmos 2 0.13 2 in$side vss $drain
+}
+mos Xpark_outp sg13_lv_nmos 1 0.13 1 enb outp vss
+mos Xpark_outn sg13_lv_nmos 1 0.13 1 enb outn vss
+mos Xerror_b1 sg13_lv_nmos 1 0.13 1 outp error_b error_tail
+mos Xerror_b2 sg13_lv_nmos 1 0.13 1 outn error_b error_tail
+
+# CAPACITORS
+# Under the channel; each rises inside the x range of an array.
+set y_cap -26.0
+set q_middle [expr {($q_left + $q_right) / 2.0}]
+cap Xbypass_p 20 shift_p gate_p [expr {$q_middle - 21.4}] $y_cap [expr {$q_middle - 4.0}] [expr {$q_middle - 1.2}]
+cap Xbypass_n 20 shift_n gate_n [expr {$q_middle + 0.2}] $y_cap [expr {$q_middle + 4.0}] [expr {$q_middle + 1.2}]
+cap Xsink_cap 19 vsink vss [expr {$divider_left - 8.0}] $y_cap [expr {$divider_left + 3.0}] [expr {$divider_left + 9.0}]
+cap Xerror_cap 10 bias_p vss [expr {$divider_left + 13.6}] $y_cap [expr {$divider_left + 17.0}] [expr {$divider_left + 21.0}]
+
+# CHANNEL
+# One track a net, the output and load gate nodes nearest the row with a free track between.
+set order {outp - outn - gate_p - gate_n - shift_p shift_n top_p top_n inp inn bias_p vsink sense
+    inject_gate feed_gate error_a error_b error_m error_tail target target_foot en_loc enb q0 q1 ib
+    vdd vss}
+set span [dict create]
+foreach item [concat $drops $rises] {
+    lassign $item net layer x
+    if {[llength $item] == 3} {
+        set x $layer
+    }
+    if {[lsearch -exact $order $net] < 0} {
+        error "no track for $net"
+    }
+    if {[dict exists $span $net]} {
+        lassign [dict get $span $net] low high
+        dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set span $net [list $x $x]
+    }
+}
+set index 0
+foreach net $order {
+    set y [expr {$track_top - $index * $track_pitch}]
+    incr index
+    if {$net eq "-"} {
+        continue
+    }
+    dict set track $net $y
+    lassign [dict get $span $net] low high
+    rect metal3 [expr {$low - 0.15}] [expr {$y - 0.1}] [expr {$high + 0.15}] [expr {$y + 0.1}]
+}
+foreach item $drops {
+    lassign $item net layer x y
+    set yt [dict get $track $net]
+    rect $layer [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    cut [expr {$layer eq "metal2" ? "via2" : "via3"}] $x $yt
+}
+foreach item $rises {
+    lassign $item net x y
+    set yt [dict get $track $net]
+    foreach other $drops {
+        lassign $other - layer xo
+        if {$layer eq "metal4" && abs($xo - $x) < 0.5} {
+            error "rise of $net at $x meets a drop at $xo"
+        }
+    }
+    rect metal4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
+    cut via3 $x $yt
+}
+
+# PORTS
+set number 0
+foreach net {vdd vss inp inn outp outn ib q1 q0 enb} {
+    set y [dict get $track $net]
+    set x [lindex [dict get $span $net] 0]
+    box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net c metal3
+    select area label
+    port make [incr number]
+    select clear
+}
+
+select top cell
+writeall force
+gds write limiter1.gds
+quit -noprompt
