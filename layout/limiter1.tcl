@@ -58,37 +58,30 @@ proc gap {width} {
 
 # MOS
 # Gate contacts face the channel. Contacts of even index take one net and odd the other;
-# with several fingers each set is tied by a Metal3 strap across the diffusion.
+# with several fingers each set is tied by a Metal3 strap across the diffusion. Devices carry
+# no ring of their own, since each group gets one.
 proc mos {name model w l nf gate even odd} {
     spot
-    # Long fingers get shorter contact vias, which keeps their Metal2 clear of the gate straps.
-    # Narrow single fingers take no ring and no generated gate via: the generator puts that via
-    # too near the contacts, so the gate gets its own via further out.
-    set cover [expr {$l >= 0.5 && $nf > 1 ? 80 : 100}]
+    # Several fingers get contact vias over half their width only: less Metal2 between source and
+    # drain, and long fingers keep their Metal2 clear of the gate straps.
+    # A narrow single finger takes no generated gate via, which would sit too near its contacts.
+    set cover [expr {$nf > 1 ? 50 : 100}]
     set narrow [expr {$nf == 1 && $w <= 0.5}]
-    if {$narrow} {
-        magic::gencell sg13g2::$model $name w $w l $l nf 1 topc 0 botc 1 guard 0 viagate 0
-    } else {
-        magic::gencell sg13g2::$model $name w $w l $l nf $nf topc 1 botc 1 guard 1 \
-            conn_gates [expr {$nf > 1}] viasrc $cover viadrn $cover
-    }
+    magic::gencell sg13g2::$model $name w $w l $l nf $nf topc 0 botc 1 guard 0 \
+        conn_gates [expr {$nf > 1}] viasrc $cover viadrn $cover viagate [expr {$narrow ? 0 : 100}]
     select cell $name
     lassign [box values] x0 y0 x1 y1
-    set margin [expr {$narrow ? 0.8 : 0.0}]
+    set margin [expr {$narrow ? 0.6 : 0.0}]
+    set space [expr {$model eq "sg13_lv_nmos" ? 0.5 : -0.01}]
     move to [expr {$::cursor + $margin}] 0
-    set left $::cursor
-    set ::cursor [expr {$::cursor + $x1 - $x0 - 0.01 + 2 * $margin}]
+    set ::cursor [expr {$::cursor + $x1 - $x0 + 2 * $margin + $space}]
+    set ::group_top [expr {max($::group_top, $y1 - $y0)}]
     select clear
-    # the well of a ringless PMOS joins its neighbours' wells and their taps
-    if {$narrow && $model eq "sg13_lv_pmos"} {
-        rect nwell [expr {$left - 0.02}] 0 [expr {$::cursor + 0.02}] [expr {$y1 - $y0}]
-    }
 
     set pitch [expr {$l + 0.38}]
     lassign [point $name/[expr {$nf > 1 ? "D0" : "D"}]] xs ys
     lassign [point $name/G] xg yg
     set xg [expr {$xs + $pitch / 2.0}]
-    set yg [expr {$ys - abs($yg - $ys)}]
 
     if {$nf == 1} {
         foreach k {0 1} net [list $even $odd] {
@@ -98,17 +91,15 @@ proc mos {name model w l nf gate even odd} {
                 set outer [expr {$x + $out * 0.25}]
                 rect metal1 [expr {min($x, $outer)}] [expr {$ys - 0.12}] [expr {max($x, $outer)}] [expr {$ys + 0.12}]
             }
-            set edge [expr {$x + $out * 0.1}]
-            set outer [expr {$x + $out * 0.35}]
-            rect metal2 [expr {min($edge, $outer)}] [expr {$ys - 0.25}] [expr {max($edge, $outer)}] [expr {$ys + 0.25}]
+            if {$w < 1} {
+                set edge [expr {$x + $out * 0.1}]
+                set outer [expr {$x + $out * 0.35}]
+                rect metal2 [expr {min($edge, $outer)}] [expr {$ys - 0.25}] [expr {max($edge, $outer)}] [expr {$ys + 0.25}]
+            }
             rect metal3 [expr {$x - 0.1}] [expr {$ys - 0.4}] [expr {$x + 0.1}] [expr {$ys + 0.4}]
             cut via2 $x $ys
             cut via3 $x $ys
             drop $net metal4 $x $ys
-        }
-        if {!$narrow} {
-            set top [expr {2 * $ys - $yg}]
-            rect metal2 [expr {$xg - 0.1}] $top [expr {$xg + 0.1}] [expr {$top + 0.65}]
         }
     } else {
         foreach parity {0 1} net [list $even $odd] {
@@ -130,16 +121,39 @@ proc mos {name model w l nf gate even odd} {
         rect metal1 [expr {$xg - 0.15}] [expr {$yg - 0.31}] [expr {$xg + 0.15}] [expr {$yg + 0.08}]
         cut via1 $xg [expr {$yg - 0.2}]
         drop $gate metal2 $xg [expr {$yg - 0.2}]
-        return
+    } else {
+        drop $gate metal2 $xg $yg
     }
-    drop $gate metal2 $xg $yg
+}
 
-    # guard ring to its supply, from its lower left corner
-    set xr [expr {$left + 0.46}]
-    set yr 0.46
-    pad metal1 $xr $yr
-    cut via1 $xr $yr
-    drop [expr {$model eq "sg13_lv_pmos" ? "vdd" : "vss"}] metal2 $xr $yr
+# GROUPS
+# A group of devices sits in one ring (a well and its tap ring for PMOS), tied to its supply
+# from the lower left corner.
+set group_left 0.0
+set group_top 0.0
+
+proc group {} {
+    set ::cursor [expr {$::cursor + 1.2}]
+    set ::group_left $::cursor
+    set ::group_top 0.0
+}
+
+proc ring {kind} {
+    set x0 [expr {$::group_left - 0.7}]
+    set x1 [expr {$::cursor + 0.7}]
+    set y0 -0.7
+    box $x0 $y0 $x1 [expr {$::group_top + 0.7}]
+    if {$kind eq "pmos"} {
+        sg13g2::nwell_draw
+        set net vdd
+    } else {
+        sg13g2::subconn_guard_draw
+        set net vss
+    }
+    pad metal1 $x0 $y0
+    cut via1 $x0 $y0
+    drop $net metal2 $x0 $y0
+    set ::cursor [expr {$x1 + 1.0}]
 }
 
 # RSIL
@@ -256,6 +270,7 @@ head_drop target_foot [lindex $heads 9 0]
 gap 1.5
 
 # DROP SERVO, SHIFT SERVO AND POWER-DOWN
+group
 mos Xtarget_switch sg13_lv_nmos 2 0.13 1 en_loc target_foot vss
 mos Xenable_n sg13_lv_nmos 0.5 0.13 1 enb en_loc vss
 mos Xerror_tail sg13_lv_nmos 2 0.5 1 ib error_tail vss
@@ -272,7 +287,8 @@ mos Xsink_master sg13_lv_nmos 0.5 0.26 1 vsink vsink vss
 mos Xinject_copy sg13_lv_nmos 0.5 0.26 1 vsink inject_gate vss
 mos Xpark_vsink sg13_lv_nmos 1 0.13 1 enb vsink vss
 mos Xpark_sense sg13_lv_nmos 1 0.13 1 enb sense vss
-gap 1.0
+ring nmos
+group
 mos Xenable_p sg13_lv_pmos 1 0.13 1 enb en_loc vdd
 mos Xerror_load_a sg13_lv_pmos 2 0.5 1 error_a error_a vdd
 mos Xerror_load_b sg13_lv_pmos 2 0.5 1 error_b error_b vdd
@@ -286,9 +302,11 @@ mos Xfeed_master sg13_lv_pmos 2 0.5 1 feed_gate feed_gate vdd
 mos Xinject_master sg13_lv_pmos 1 0.5 1 inject_gate inject_gate vdd
 mos Xpark_feed_gate sg13_lv_pmos 1 0.13 1 en_loc feed_gate vdd
 mos Xpark_inject_gate sg13_lv_pmos 1 0.13 1 en_loc inject_gate vdd
+ring pmos
 
 # Q SWITCHES AND SHIFT INJECTION
 # Beside the clamp ends of the Q array.
+group
 foreach side {p n} {
     mos Xfixed_$side sg13_lv_pmos 0.75 0.13 1 enb top_$side shift_$side
     mos Xshort_b_$side sg13_lv_pmos 0.375 0.13 1 q0 top_$side shift_$side
@@ -296,7 +314,8 @@ foreach side {p n} {
 }
 mos Xinject_p sg13_lv_pmos 2.2 0.5 5 inject_gate vdd shift_p
 mos Xinject_n sg13_lv_pmos 2.2 0.5 5 inject_gate vdd shift_n
-gap 1.5
+ring pmos
+gap 0.5
 
 # Q ARRAY
 # Clamp bars in common centroid (p n n p p n n p) between the shift and level columns of
@@ -368,9 +387,14 @@ head_drop gate_n [head $level Xlevel3_n bottom]
 gap 1.5
 
 # LOAD GATES
+# The series switches come first, since they carry the clamp end of the Q string.
+group
 mos Xsink_p sg13_lv_nmos 2 0.26 2 vsink vss gate_p
 mos Xsink_n sg13_lv_nmos 2 0.26 2 vsink vss gate_n
-gap 1.0
+ring nmos
+group
+mos Xseries_p sg13_lv_pmos 2 0.13 5 enb top_p outp
+mos Xseries_n sg13_lv_pmos 2 0.13 5 enb top_n outn
 mos Xpark_gate_p sg13_lv_pmos 1 0.13 1 en_loc gate_p vdd
 mos Xsense_p sg13_lv_pmos 2 0.13 1 gate_p sense vdd
 mos Xsense_n sg13_lv_pmos 2 0.13 1 gate_n sense vdd
@@ -382,15 +406,14 @@ mos Xpark_gate_n sg13_lv_pmos 1 0.13 1 en_loc gate_n vdd
 foreach side {p n n p} index {1 1 2 2} {
     mos Xload_${side}_$index sg13_lv_pmos 2 0.13 3 gate_$side vdd out$side
 }
-mos Xseries_p sg13_lv_pmos 2 0.13 5 enb top_p outp
-mos Xseries_n sg13_lv_pmos 2 0.13 5 enb top_n outn
 foreach side {p n n p p n} index {1 1 2 2 3 3} {
     mos Xbleed_${side}_$index sg13_lv_pmos 2 0.16 5 bias_p vdd out$side
 }
-gap 1.0
+ring pmos
 
 # INPUT PAIR
 # Two-finger units, ABBA, sources outside.
+group
 foreach side {p n n p} index {1 1 2 2} {
     set drain [expr {$side eq "p" ? "outn" : "outp"}]
     mos Xin_${side}_$index sg13_lv_nmos 2 0.13 2 in$side vss $drain
@@ -399,6 +422,7 @@ mos Xpark_outp sg13_lv_nmos 1 0.13 1 enb outp vss
 mos Xpark_outn sg13_lv_nmos 1 0.13 1 enb outn vss
 mos Xerror_b1 sg13_lv_nmos 1 0.13 1 outp error_b error_tail
 mos Xerror_b2 sg13_lv_nmos 1 0.13 1 outn error_b error_tail
+ring nmos
 
 # CAPACITORS
 # Under the channel; each rises inside the x range of an array.
@@ -410,10 +434,11 @@ cap Xsink_cap 19 vsink vss [expr {$divider_left - 8.0}] $y_cap [expr {$divider_l
 cap Xerror_cap 10 bias_p vss [expr {$divider_left + 13.6}] $y_cap [expr {$divider_left + 17.0}] [expr {$divider_left + 21.0}]
 
 # CHANNEL
-# One track a net, the output and load gate nodes nearest the row with a free track between.
-set order {outp - outn - gate_p - gate_n - shift_p shift_n top_p top_n inp inn bias_p vsink sense
-    inject_gate feed_gate error_a error_b error_m error_tail target target_foot en_loc enb q0 q1 ib
-    vdd vss}
+# One track a net. The supplies come first, so their many drops cross no other track, then
+# the fast nodes of the stage with free tracks between them.
+set order {vdd vss - outp - outn - gate_p - - gate_n - top_p - top_n - shift_p - shift_n -
+    inp inn bias_p vsink sense inject_gate feed_gate error_a error_b error_m error_tail target
+    target_foot en_loc enb q0 q1 ib}
 set span [dict create]
 foreach item [concat $drops $rises] {
     lassign $item net layer x
@@ -460,13 +485,20 @@ foreach item $rises {
     cut via3 $x $yt
 }
 
+# NET NAMES
+foreach net [dict keys $track] {
+    set y [dict get $track $net]
+    set x [lindex [dict get $span $net] 0]
+    box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net c metal3
+}
+
 # PORTS
 set number 0
 foreach net {vdd vss inp inn outp outn ib q1 q0 enb} {
     set y [dict get $track $net]
     set x [lindex [dict get $span $net] 0]
     box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $net c metal3
     select area label
     port make [incr number]
     select clear
