@@ -71,7 +71,7 @@ proc mos {name model w l nf gate even odd} {
         conn_gates [expr {$nf > 1}] viasrc $cover viadrn $cover viagate [expr {$narrow ? 0 : 100}]
     select cell $name
     lassign [box values] x0 y0 x1 y1
-    set margin [expr {$narrow ? 0.6 : 0.0}]
+    set margin [expr {max($narrow ? 0.6 : 0.0, $::spread)}]
     set space [expr {$model eq "sg13_lv_nmos" ? 0.5 : -0.01}]
     move to [expr {$::cursor + $margin}] 0
     set ::cursor [expr {$::cursor + $x1 - $x0 + 2 * $margin + $space}]
@@ -98,6 +98,11 @@ proc mos {name model w l nf gate even odd} {
             }
             rect metal3 [expr {$x - 0.1}] [expr {$ys - 0.4}] [expr {$x + 0.1}] [expr {$ys + 0.4}]
             cut via2 $x $ys
+            if {$::spread > 0} {
+                set jog [expr {$x + $out * ($::spread + 0.15)}]
+                rect metal3 [expr {min($x, $jog)}] [expr {$ys - 0.1}] [expr {max($x, $jog)}] [expr {$ys + 0.1}]
+                set x [expr {$x + $out * $::spread}]
+            }
             cut via3 $x $ys
             drop $net metal4 $x $ys
         }
@@ -131,6 +136,7 @@ proc mos {name model w l nf gate even odd} {
 # from the lower left corner.
 set group_left 0.0
 set group_top 0.0
+set spread 0.0                  ;# sideways step of single-finger drops, to part two fast nodes
 
 proc group {} {
     set ::cursor [expr {$::cursor + 1.2}]
@@ -305,13 +311,17 @@ mos Xpark_inject_gate sg13_lv_pmos 1 0.13 1 en_loc inject_gate vdd
 ring pmos
 
 # Q SWITCHES AND SHIFT INJECTION
-# Beside the clamp ends of the Q array.
+# Beside the clamp ends of the Q array. The switches step their drops apart, since each one
+# bridges the clamp and the shift node.
 group
+set spread 0.8
 foreach side {p n} {
     mos Xfixed_$side sg13_lv_pmos 0.75 0.13 1 enb top_$side shift_$side
-    mos Xshort_b_$side sg13_lv_pmos 0.375 0.13 1 q0 top_$side shift_$side
+    mos Xshort_b_$side sg13_lv_pmos 0.375 0.13 1 q0 shift_$side top_$side
     mos Xshort_a_$side sg13_lv_pmos 0.75 0.13 1 q1 top_$side shift_$side
+    gap 1.0
 }
+set spread 0.0
 mos Xinject_p sg13_lv_pmos 2.2 0.5 5 inject_gate vdd shift_p
 mos Xinject_n sg13_lv_pmos 2.2 0.5 5 inject_gate vdd shift_n
 ring pmos
@@ -428,8 +438,8 @@ ring nmos
 # Under the channel; each rises inside the x range of an array.
 set y_cap -26.0
 set q_middle [expr {($q_left + $q_right) / 2.0}]
-cap Xbypass_p 20 shift_p gate_p [expr {$q_middle - 21.4}] $y_cap [expr {$q_middle - 4.0}] [expr {$q_middle - 1.2}]
-cap Xbypass_n 20 shift_n gate_n [expr {$q_middle + 0.2}] $y_cap [expr {$q_middle + 4.0}] [expr {$q_middle + 1.2}]
+cap Xbypass_p 20 shift_p gate_p [expr {$q_middle - 22.7}] $y_cap [expr {$q_middle - 5.5}] [expr {$q_middle - 2.5}]
+cap Xbypass_n 20 shift_n gate_n [expr {$q_middle + 1.5}] $y_cap [expr {$q_middle + 5.5}] [expr {$q_middle + 2.5}]
 cap Xsink_cap 19 vsink vss [expr {$divider_left - 8.0}] $y_cap [expr {$divider_left + 3.0}] [expr {$divider_left + 9.0}]
 cap Xerror_cap 10 bias_p vss [expr {$divider_left + 13.6}] $y_cap [expr {$divider_left + 17.0}] [expr {$divider_left + 21.0}]
 
