@@ -37,6 +37,19 @@ proc rise {net x y} {
     lappend ::rises [list $net $x $y]
 }
 
+# The outputs leave upwards to their own tracks above the row, away from the channel.
+set lifted {outp outn}
+set lifts {}
+set row_top 0.0
+
+proc route {net layer x y} {
+    if {[lsearch -exact $::lifted $net] >= 0} {
+        lappend ::lifts [list $net $layer $x $y]
+    } else {
+        drop $net $layer $x $y
+    }
+}
+
 # Each cell is generated away from the others and then moved, or an identical one already
 # placed at the same spot refuses it.
 set spot 0
@@ -67,7 +80,8 @@ proc mos {name model w l nf gate even odd} {
     # A narrow single finger takes no generated gate via, which would sit too near its contacts.
     set cover [expr {$nf > 1 ? 50 : 100}]
     set narrow [expr {$nf == 1 && $w <= 0.5}]
-    magic::gencell sg13g2::$model $name w $w l $l nf $nf topc 0 botc 1 guard 0 \
+    set up [expr {[lsearch -exact $::lifted $gate] >= 0}]
+    magic::gencell sg13g2::$model $name w $w l $l nf $nf topc $up botc [expr {!$up}] guard 0 \
         conn_gates [expr {$nf > 1}] viasrc $cover viadrn $cover viagate [expr {$narrow ? 0 : 100}]
     select cell $name
     lassign [box values] x0 y0 x1 y1
@@ -76,6 +90,7 @@ proc mos {name model w l nf gate even odd} {
     move to [expr {$::cursor + $margin}] 0
     set ::cursor [expr {$::cursor + $x1 - $x0 + 2 * $margin + $space}]
     set ::group_top [expr {max($::group_top, $y1 - $y0)}]
+    set ::row_top [expr {max($::row_top, $y1 - $y0)}]
     select clear
 
     set pitch [expr {$l + 0.38}]
@@ -104,7 +119,7 @@ proc mos {name model w l nf gate even odd} {
                 set x [expr {$x + $out * $::spread}]
             }
             cut via3 $x $ys
-            drop $net metal4 $x $ys
+            route $net metal4 $x $ys
         }
     } else {
         foreach parity {0 1} net [list $even $odd] {
@@ -119,7 +134,7 @@ proc mos {name model w l nf gate even odd} {
             }
             set x [expr {$xs + $parity * $pitch}]
             cut via3 $x $y
-            drop $net metal4 $x $y
+            route $net metal4 $x $y
         }
     }
     if {$narrow} {
@@ -127,7 +142,7 @@ proc mos {name model w l nf gate even odd} {
         cut via1 $xg [expr {$yg - 0.2}]
         drop $gate metal2 $xg [expr {$yg - 0.2}]
     } else {
-        drop $gate metal2 $xg $yg
+        route $gate metal2 $xg $yg
     }
 }
 
@@ -446,7 +461,7 @@ cap Xerror_cap 10 bias_p vss [expr {$divider_left + 13.6}] $y_cap [expr {$divide
 # CHANNEL
 # One track a net. The supplies come first, so their many drops cross no other track, then
 # the fast nodes of the stage with free tracks between them.
-set order {vdd vss - outp - outn - gate_p - - gate_n - top_p - top_n - shift_p - shift_n -
+set order {vdd vss - gate_p - - gate_n - top_p - top_n - shift_p - shift_n -
     inp inn bias_p vsink sense inject_gate feed_gate error_a error_b error_m error_tail target
     target_foot en_loc enb q0 q1 ib}
 set span [dict create]
@@ -501,6 +516,33 @@ foreach net [dict keys $track] {
     set x [lindex [dict get $span $net] 0]
     box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $net c metal3
+}
+
+# OUTPUT TRACKS
+set index 0
+foreach net $lifted {
+    set y [expr {$row_top + 1.5 + $index * 2 * $track_pitch}]
+    incr index
+    dict set track $net $y
+    set low 1e9
+    set high -1e9
+    foreach item $lifts {
+        lassign $item name layer x
+        if {$name eq $net} {
+            set low [expr {min($low, $x)}]
+            set high [expr {max($high, $x)}]
+        }
+    }
+    dict set span $net [list $low $high]
+    rect metal3 [expr {$low - 0.15}] [expr {$y - 0.1}] [expr {$high + 0.15}] [expr {$y + 0.1}]
+    box [expr {$low - 0.1}] [expr {$y - 0.1}] [expr {$low + 0.1}] [expr {$y + 0.1}]
+    label $net c metal3
+}
+foreach item $lifts {
+    lassign $item net layer x y
+    set yt [dict get $track $net]
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
+    cut [expr {$layer eq "metal2" ? "via2" : "via3"}] $x $yt
 }
 
 # PORTS
