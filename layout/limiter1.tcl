@@ -453,8 +453,8 @@ ring nmos
 # Under the channel; each rises inside the x range of an array.
 set y_cap -26.0
 set q_middle [expr {($q_left + $q_right) / 2.0}]
-cap Xbypass_p 20 shift_p gate_p [expr {$q_middle - 22.7}] $y_cap [expr {$q_middle - 5.5}] [expr {$q_middle - 2.5}]
-cap Xbypass_n 20 shift_n gate_n [expr {$q_middle + 1.5}] $y_cap [expr {$q_middle + 5.5}] [expr {$q_middle + 2.5}]
+cap Xbypass_p 20 shift_p gate_p [expr {$q_middle - 16.7}] $y_cap [expr {$q_middle - 0.5}] [expr {$q_middle + 3.5}]
+cap Xbypass_n 20 shift_n gate_n [expr {$q_middle + 7.5}] $y_cap [expr {$q_middle + 11.5}] [expr {$q_middle + 8.5}]
 cap Xsink_cap 19 vsink vss [expr {$divider_left - 8.0}] $y_cap [expr {$divider_left + 3.0}] [expr {$divider_left + 9.0}]
 cap Xerror_cap 10 bias_p vss [expr {$divider_left + 13.6}] $y_cap [expr {$divider_left + 17.0}] [expr {$divider_left + 21.0}]
 
