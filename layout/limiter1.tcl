@@ -460,8 +460,8 @@ cap Xerror_cap 10 bias_p vss [expr {$divider_left + 13.6}] $y_cap [expr {$divide
 
 # CHANNEL
 # One track a net. The supplies come first, so their many drops cross no other track, then
-# the fast nodes of the stage with free tracks between them.
-set order {vdd vss - gate_p - - gate_n - top_p - top_n - shift_p - shift_n -
+# the fast nodes of the stage with free tracks between them, each side apart from the other.
+set order {vdd vss - gate_p - top_p - shift_p - - - gate_n - top_n - shift_n -
     inp inn bias_p vsink sense inject_gate feed_gate error_a error_b error_m error_tail target
     target_foot en_loc enb q0 q1 ib}
 set span [dict create]
@@ -521,7 +521,7 @@ foreach net [dict keys $track] {
 # OUTPUT TRACKS
 set index 0
 foreach net $lifted {
-    set y [expr {$row_top + 1.5 + $index * 2 * $track_pitch}]
+    set y [expr {$row_top + 1.5 + $index * 4 * $track_pitch}]
     incr index
     dict set track $net $y
     set low 1e9
