@@ -5,7 +5,7 @@ box 0 0 0 0
 
 # FLOORPLAN
 # Every block stands on y = 0 above a channel of horizontal Metal3 tracks, one a net.
-# Terminals drop straight down to their track: gates, taps and resistor heads on Metal2,
+# Terminals drop straight down to their track, gates, taps and resistor heads on Metal2 and
 # sources and drains on Metal4. The capacitors lie under the channel and rise on Metal4
 # inside the x range of a resistor array, where nothing drops on Metal4 from above.
 set cursor 0.0
@@ -70,7 +70,7 @@ proc gap {width} {
 }
 
 # MOS
-# Gate contacts face the channel. Contacts of even index take one net and odd the other;
+# Gate contacts face the channel. Contacts of even index take one net and odd the other, and
 # with several fingers each set is tied by a Metal3 strap across the diffusion. Devices carry
 # no ring of their own, since each group gets one.
 proc mos {name model w l nf gate even odd} {
@@ -178,12 +178,12 @@ proc ring {kind} {
 }
 
 # RSIL
-# A bar is centred on x with the lower edge of its ring at y0; it returns its heads, lower first.
+# A bar is centred on x with the lower edge of its ring at y0. It returns its heads, lower first.
 proc bar {name l x y0} {
     spot
     magic::gencell sg13g2::rsil $name w 0.5 l $l res_diff_spacing 0.63 end_spacing 0.63 bar 0
     select cell $name
-    lassign [box values] x0 y0c x1 y1
+    lassign [box values] x0 - x1
     move to [expr {$x - ($x1 - $x0) / 2.0}] [expr {$y0 - 0.46}]
     select clear
     set heads [list [point $name/R2] [point $name/R1]]
@@ -278,7 +278,6 @@ foreach {name l} {Xtarget_top1 178 Xtarget_top2 178 Xtarget_bottom1 167 Xtarget_
 set x [expr {$x + $column}]
 dummy Xtarget_dummy_right 167 $x
 set cursor [expr {$x + $column / 2.0}]
-set divider_right $cursor
 foreach {a b} {0 1 2 3 4 5 6 7 8 9} {
     link [lindex $heads $a 1] [lindex $heads $b 1]
 }
@@ -412,7 +411,7 @@ head_drop gate_n [head $level Xlevel3_n bottom]
 gap 1.5
 
 # LOAD GATES
-# The series switches come first, since they carry the clamp end of the Q string.
+# The series switches lead the PMOS group, since they carry the clamp end of the Q string.
 group
 mos Xsink_p sg13_lv_nmos 2 0.26 2 vsink vss gate_p
 mos Xsink_n sg13_lv_nmos 2 0.26 2 vsink vss gate_n
@@ -426,7 +425,7 @@ mos Xsense_n sg13_lv_pmos 2 0.13 1 gate_n sense vdd
 mos Xpark_gate_n sg13_lv_pmos 1 0.13 1 en_loc gate_n vdd
 
 # LOADS
-# Loads in three-finger units, ABBA; bleeds in five-finger units, p n n p p n.
+# Loads in three-finger units, ABBA, and bleeds in five-finger units, p n n p p n.
 # The outputs take the odd contacts.
 foreach side {p n n p} index {1 1 2 2} {
     mos Xload_${side}_$index sg13_lv_pmos 2 0.13 3 gate_$side vdd out$side
@@ -450,7 +449,7 @@ mos Xerror_b2 sg13_lv_nmos 1 0.13 1 outn error_b error_tail
 ring nmos
 
 # CAPACITORS
-# Under the channel; each rises inside the x range of an array.
+# Under the channel, each rising inside the x range of an array
 set y_cap -26.0
 set q_middle [expr {($q_left + $q_right) / 2.0}]
 cap Xbypass_p 20 shift_p gate_p [expr {$q_middle - 16.7}] $y_cap [expr {$q_middle - 0.5}] [expr {$q_middle + 3.5}]
@@ -501,9 +500,9 @@ foreach item $rises {
     lassign $item net x y
     set yt [dict get $track $net]
     foreach other $drops {
-        lassign $other - layer xo
-        if {$layer eq "metal4" && abs($xo - $x) < 0.5} {
-            error "rise of $net at $x meets a drop at $xo"
+        lassign $other - layer other
+        if {$layer eq "metal4" && abs($other - $x) < 0.5} {
+            error "rise of $net at $x meets a drop at $other"
         }
     }
     rect metal4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
