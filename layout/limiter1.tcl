@@ -16,6 +16,13 @@ set apart 0.92                  ;# more between columns of unequal height, whose
 set track_top -2.0
 set track_pitch 0.6
 
+# One track a net. The supplies come first, so their many drops cross no other track, then
+# the fast nodes of the stage with free tracks between them, each side apart from the other.
+# The long servo nodes get free tracks too.
+set order {vdd vss - gate_p - top_p - shift_p - - - gate_n - top_n - shift_n -
+    inp inn - bias_p - vsink - sense - inject_gate feed_gate error_a error_b error_m error_tail
+    target target_foot en_loc enb q0 q1 ib}
+
 proc rect {layer x0 y0 x1 y1} {
     box $x0 $y0 $x1 $y1
     paint $layer
@@ -450,7 +457,7 @@ ring nmos
 
 # CAPACITORS
 # Under the channel, each rising inside the x range of an array
-set y_cap -26.0
+set y_cap [expr {$track_top - [llength $order] * $track_pitch - 3.0}]
 set q_middle [expr {($q_left + $q_right) / 2.0}]
 cap Xbypass_p 20 shift_p gate_p [expr {$q_middle - 16.7}] $y_cap [expr {$q_middle - 0.5}] [expr {$q_middle + 3.5}]
 cap Xbypass_n 20 shift_n gate_n [expr {$q_middle + 7.5}] $y_cap [expr {$q_middle + 11.5}] [expr {$q_middle + 8.5}]
@@ -458,11 +465,6 @@ cap Xsink_cap 19 vsink vss [expr {$divider_left - 8.0}] $y_cap [expr {$divider_l
 cap Xerror_cap 10 bias_p vss [expr {$divider_left + 13.6}] $y_cap [expr {$divider_left + 17.0}] [expr {$divider_left + 21.0}]
 
 # CHANNEL
-# One track a net. The supplies come first, so their many drops cross no other track, then
-# the fast nodes of the stage with free tracks between them, each side apart from the other.
-set order {vdd vss - gate_p - top_p - shift_p - - - gate_n - top_n - shift_n -
-    inp inn bias_p vsink sense inject_gate feed_gate error_a error_b error_m error_tail target
-    target_foot en_loc enb q0 q1 ib}
 set span [dict create]
 foreach item [concat $drops $rises] {
     lassign $item net layer x
