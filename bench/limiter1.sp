@@ -1,4 +1,8 @@
 limiter1 block bench
+* The bias cell and the buffer are the stage's surroundings. They are included here, so a
+* configuration that lists only the drawn stages still runs them from their schematics.
+.include ../ip/bias.spice
+.include ../ip/buffer.spice
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
 .param q1level=1 q0level=0 enlevel=1 tialevel=1

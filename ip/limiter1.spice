@@ -15,7 +15,7 @@ Xclamp1_p top_p clamp1_p vss rsil w=0.5u l=214u b=0 ; 12 kOhm beside the fixed l
 Xclamp2_p clamp1_p clamp2_p vss rsil w=0.5u l=214u b=0
 Xclamp3_p clamp2_p clamp3_p vss rsil w=0.5u l=214u b=0
 Xclamp4_p clamp3_p shift_p vss rsil w=0.5u l=214u b=0
-Xshort_b_p top_p q0 shift_p vdd sg13_lv_pmos w=0.375u l=0.13u ng=1 as=0.113p ad=0.113p ps=1.35u pd=1.35u ; half a unit, on when q0 is low
+Xshort_b_p top_p q0 shift_p vdd sg13_lv_pmos w=0.38u l=0.13u ng=1 as=0.114p ad=0.114p ps=1.36u pd=1.36u ; half a unit on the 10 nm drawing grid, on when q0 is low
 Xshort_a_p top_p q1 shift_p vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.225p ad=0.225p ps=2.1u pd=2.1u ; one unit, on when q1 is low
 Xinject_p shift_p inject_gate vdd vdd sg13_lv_pmos w=11u l=0.5u ng=5 as=3.3p ad=3.3p ps=25u pd=25u ; eleven times its master, which matches the sink at its lower Vsd
 Xlevel1_p shift_p level1_p vss rsil w=0.5u l=71u b=0 ; 3 kOhm level shift
@@ -34,7 +34,7 @@ Xclamp1_n top_n clamp1_n vss rsil w=0.5u l=214u b=0
 Xclamp2_n clamp1_n clamp2_n vss rsil w=0.5u l=214u b=0
 Xclamp3_n clamp2_n clamp3_n vss rsil w=0.5u l=214u b=0
 Xclamp4_n clamp3_n shift_n vss rsil w=0.5u l=214u b=0
-Xshort_b_n top_n q0 shift_n vdd sg13_lv_pmos w=0.375u l=0.13u ng=1 as=0.113p ad=0.113p ps=1.35u pd=1.35u
+Xshort_b_n top_n q0 shift_n vdd sg13_lv_pmos w=0.38u l=0.13u ng=1 as=0.114p ad=0.114p ps=1.36u pd=1.36u
 Xshort_a_n top_n q1 shift_n vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.225p ad=0.225p ps=2.1u pd=2.1u
 Xinject_n shift_n inject_gate vdd vdd sg13_lv_pmos w=11u l=0.5u ng=5 as=3.3p ad=3.3p ps=25u pd=25u
 Xlevel1_n shift_n level1_n vss rsil w=0.5u l=71u b=0
