@@ -103,14 +103,4 @@ Xpark_error_a error_a en_loc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0
 Xpark_error_b error_b en_loc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xpark_feed_gate feed_gate en_loc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xpark_inject_gate inject_gate en_loc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-
-* WIRE LOADS
-Cw_outp outp vss 5f
-Cw_outn outn vss 5f
-Cw_gate_p gate_p vss 3f
-Cw_gate_n gate_n vss 3f
-Cw_shift_p shift_p vss 2f
-Cw_shift_n shift_n vss 2f
-Cw_bias_p bias_p vss 6f
-Cw_vsink vsink vss 6f
 .ends

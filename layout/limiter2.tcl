@@ -1,0 +1,392 @@
+# Start from an empty cell: load would otherwise read the last run's limiter2.mag.
+file delete -force limiter2.mag
+units microns
+load limiter2 -force
+cellname delete (UNNAMED)
+box 0 0 0 0
+
+# DRAWING RULES
+# One row of devices, bottoms at y = 0, over a channel of horizontal Metal3 tracks (one a net).
+# Every terminal drops straight down to its track: gates, taps and resistor heads on Metal2,
+# sources, drains and capacitor plates on Metal4.
+set wire 0.3
+set track_top -1.2
+set track_pitch 0.6
+set cursor 0.0
+set drops {}
+
+proc rect {layer x0 y0 x1 y1} {
+    box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc drop {net layer x y} {
+    lappend ::drops [list $net $layer $x $y]
+}
+
+proc label_point {name} {
+    findlabel $name
+    lassign [box values] x y
+    return [list $x $y]
+}
+
+# A new instance must not land on an earlier copy of the same cell, so each is made away from
+# the row and then moved into place.
+set made 0
+proc fresh {} {
+    set y [expr {-100 - 10 * [incr ::made]}]
+    box -100 $y -100 $y
+}
+
+proc place {name gap} {
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    set x [expr {$::cursor + $gap}]
+    move to $x 0
+    set ::cursor [expr {$x + $x1 - $x0}]
+    select clear
+    return [list $x 0 [expr {$x + $x1 - $x0}] [expr {$y1 - $y0}]]
+}
+
+# MOS
+# Gate contacts face the channel. Contacts of even index take one net, odd the other; with
+# several fingers each set is joined by its own Metal3 strap across the diffusion.
+proc mos {name model w l nf gate even odd {gap 0}} {
+    set small [expr {$nf == 1 && $w < 0.58}]
+    set options [list topc 0 botc 1 guard 1 conn_gates [expr {$nf > 1}] set_y_to_guard 0.35]
+    if {$small} {
+        lappend options viagate 0 set_y_to_guard 0.8
+    }
+    if {$nf > 1 && $l >= 0.42} {
+        lappend options viasrc 80 viadrn 80
+    }
+    fresh
+    magic::gencell sg13g2::$model $name w $w l $l nf $nf {*}$options
+    lassign [place $name $gap] left bottom right top
+    set pitch [expr {$l + 0.38}]
+    lassign [label_point $name/[expr {$nf > 1 ? "D0" : "D"}]] x0 ymid
+    lassign [label_point $name/G] xg yg
+
+    # A width off the 10 nm grid comes out 5 nm wide, so the top edge is trimmed. Every new
+    # instance redraws the shared cell, so the trim is repeated each time.
+    if {abs(round($w * 100) - $w * 100) > 0.01} {
+        set kind [expr {[string match *pmos $model] ? "p" : "n"}]
+        select cell $name
+        edit
+        set edge [expr {$ymid + round($w * 100) / 200.0}]
+        box [expr {$x0 - 0.4}] [expr {$edge - 0.005}] [expr {$x0 + $pitch * $nf + 0.4}] $edge
+        erase ${kind}fet
+        erase ${kind}diff
+        box [expr {$xg - $l / 2.0}] [expr {$edge - 0.005}] [expr {$xg + $l / 2.0}] $edge
+        paint poly
+        select top cell
+        edit
+        select clear
+    }
+
+    if {$nf == 1} {
+        foreach k {0 1} net [list $even $odd] {
+            set x [expr {$x0 + $k * $pitch}]
+            if {$w < 0.5} {
+                rect metal1 [expr {$x - 0.13}] [expr {$ymid - 0.08}] [expr {$x + 0.13}] [expr {$ymid + 0.32}]
+            }
+            rect metal2 [expr {$x - 0.15}] [expr {$ymid - 0.1}] [expr {$x + 0.15}] [expr {$ymid + 0.4}]
+            rect metal3 [expr {$x - 0.15}] [expr {$ymid - 0.1}] [expr {$x + 0.15}] [expr {$ymid + 0.4}]
+            via via2 $x [expr {$ymid + 0.15}]
+            via via3 $x [expr {$ymid + 0.15}]
+            drop $net metal4 $x [expr {$ymid + 0.15}]
+        }
+    } else {
+        foreach parity {0 1} net [list $even $odd] {
+            set y [expr {$ymid + ($parity ? 0.3 : -0.3)}]
+            set first [expr {$x0 + $parity * $pitch}]
+            set last [expr {$x0 + ($nf - ($nf - $parity) % 2) * $pitch}]
+            set reach [expr {$first == $last ? 0.25 : 0.15}]
+            rect metal3 [expr {$first - $reach}] [expr {$y - 0.15}] [expr {$last + $reach}] [expr {$y + 0.15}]
+            for {set k $parity} {$k <= $nf} {incr k 2} {
+                via via2 [expr {$x0 + $k * $pitch}] $y
+            }
+            via via3 $first $y
+            drop $net metal4 $first $y
+        }
+    }
+
+    # Gate
+    # A narrow single device has no room for a gate via beside its drain and source, so the
+    # gate contact is carried down on Metal1 first.
+    if {$small} {
+        rect metal1 [expr {$xg - 0.13}] [expr {$yg - 0.5}] [expr {$xg + 0.13}] $yg
+        set yg [expr {$yg - 0.35}]
+        via via1 $xg $yg
+    }
+    drop $gate metal2 [expr {$x0 + $pitch / 2.0}] $yg
+
+    # Tap ring to its supply
+    set xr [expr {$left + 0.46}]
+    set yr [expr {$bottom + 0.46}]
+    via via1 $xr $yr
+    drop [expr {[string match *pmos $model] ? "vdd" : "vss"}] metal2 $xr $yr
+}
+
+# RSIL
+# A bar stands on its lower head at y0. Its heads carry Metal2 pads from the generator.
+proc bar {name l x y0} {
+    fresh
+    magic::gencell sg13g2::rsil $name w 0.5 l $l res_diff_spacing 0.63 end_spacing 0.63 bar 0
+    select cell $name
+    lassign [box values] x0 y0c x1 y1
+    move to [expr {$x - ($x1 - $x0) / 2.0}] $y0
+    select clear
+    return [list [label_point $name/R2] [label_point $name/R1]]
+}
+
+proc head_drop {net head} {
+    drop $net metal2 {*}$head
+}
+
+proc jumper {a b} {
+    lassign $a xa ya
+    lassign $b xb yb
+    rect metal2 [expr {min($xa, $xb) - 0.18}] [expr {min($ya, $yb) - 0.2}] \
+        [expr {max($xa, $xb) + 0.18}] [expr {max($ya, $yb) + 0.2}]
+}
+
+# Both heads of a dummy go to its own substrate ring, so the dummy is shorted.
+proc dummy {name l x} {
+    lassign [bar $name $l $x 0] low high
+    foreach head [list $low $high] {
+        lassign $head xh yh
+        rect metal1 [expr {$xh - 1.05}] [expr {$yh - 0.13}] $xh [expr {$yh + 0.13}]
+        rect metal2 [expr {$xh - 0.18}] [expr {$yh - 0.25}] [expr {$xh + 0.18}] [expr {$yh + 0.25}]
+    }
+}
+
+# CMIM
+# The bottom plate (Metal5) leaves by a tab, the top plate by a TopMetal1 strap to a via stack,
+# both ending on Metal4 below the plate.
+proc cap {name side top bottom gap} {
+    fresh
+    magic::gencell sg13g2::cap_cmim $name w $side l $side
+    lassign [place $name [expr {$gap + 0.0}]] left low right high
+    set cx [expr {($left + $right) / 2.0}]
+    set cy [expr {($low + $high) / 2.0}]
+    select cell $name
+    move to $left 5.0
+    select clear
+    set base 5.0
+    rect metal5 [expr {$cx + 3.0}] 1.0 [expr {$cx + 4.0}] [expr {$base + 0.5}]
+    via via4 [expr {$cx + 3.5}] 1.5
+    drop $bottom metal4 [expr {$cx + 3.5}] 1.5
+    rect metal6 [expr {$cx - 4.0}] 0.6 [expr {$cx - 2.0}] [expr {$base + $side / 2.0}]
+    rect metal5 [expr {$cx - 3.6}] 1.0 [expr {$cx - 2.4}] 2.2
+    rect via5 [expr {$cx - 3.5}] 1.1 [expr {$cx - 2.5}] 2.1
+    via via4 [expr {$cx - 3.0}] 1.6
+    drop $top metal4 [expr {$cx - 3.0}] 1.6
+}
+
+# DIVIDER
+# Ten bars in a snake, every junction at the top except the taps at the bottom.
+set pitch 2.84
+set x [expr {$cursor + 1.42}]
+dummy Xtarget_dummy_left 167 $x
+set heads {}
+foreach {name l} {Xtarget_top1 178 Xtarget_top2 178 Xtarget_bottom1 167 Xtarget_bottom2 167
+    Xtarget_bottom3 167 Xtarget_bottom4 167 Xtarget_bottom5 167 Xtarget_bottom6 167
+    Xtarget_bottom7 167 Xtarget_bottom8 167} {
+    set x [expr {$x + $pitch}]
+    lappend heads [bar $name $l $x 0]
+}
+set x [expr {$x + $pitch}]
+dummy Xtarget_dummy_right 167 $x
+set cursor [expr {$x + 1.42}]
+head_drop vdd [lindex $heads 0 0]
+foreach {a b} {0 1 2 3 4 5 6 7 8 9} {
+    jumper [lindex $heads $a 1] [lindex $heads $b 1]
+}
+foreach {a b} {3 4 5 6 7 8} {
+    jumper [lindex $heads $a 0] [lindex $heads $b 0]
+}
+jumper [lindex $heads 1 0] [lindex $heads 2 0]
+head_drop target [lindex $heads 1 0]
+head_drop target_foot [lindex $heads 9 0]
+
+cap Xerror_cap 10 bias_p vss 1.0
+
+# DROP SERVO AND POWER-DOWN
+mos Xtarget_switch sg13_lv_nmos 2 0.13 1 en_loc target_foot vss 1.0
+mos Xenable_n sg13_lv_nmos 0.5 0.13 1 enb en_loc vss
+mos Xerror_tail sg13_lv_nmos 2 0.5 1 ib error_tail vss
+mos Xerror_a1 sg13_lv_nmos 1 0.13 1 target error_a error_tail
+mos Xerror_a2 sg13_lv_nmos 1 0.13 1 target error_a error_tail
+mos Xerror_mirror sg13_lv_nmos 1 0.5 1 error_m error_m vss
+mos Xerror_down sg13_lv_nmos 1 0.5 1 error_m bias_p vss
+mos Xpark_error_m sg13_lv_nmos 1 0.13 1 enb error_m vss
+mos Xreference sg13_lv_nmos 2 0.5 1 ib ib vss
+mos Xfeed_ref sg13_lv_nmos 2 0.5 1 ib feed_gate vss
+mos Xsense_diode sg13_lv_nmos 1 0.5 1 sense sense vss
+mos Xsteer sg13_lv_nmos 1 0.5 1 sense vsink vss
+mos Xsink_master sg13_lv_nmos 0.5 0.26 1 vsink vsink vss
+mos Xinject_copy sg13_lv_nmos 0.5 0.26 1 vsink inject_gate vss
+mos Xpark_sense sg13_lv_nmos 1 0.13 1 enb sense vss
+mos Xpark_vsink sg13_lv_nmos 1 0.13 1 enb vsink vss
+
+mos Xenable_p sg13_lv_pmos 1 0.13 1 enb en_loc vdd 1.0
+mos Xerror_load_a sg13_lv_pmos 2 0.5 1 error_a error_a vdd
+mos Xerror_load_b sg13_lv_pmos 2 0.5 1 error_b error_b vdd
+mos Xerror_up sg13_lv_pmos 2 0.5 1 error_b bias_p vdd
+mos Xerror_turn sg13_lv_pmos 2 0.5 1 error_a error_m vdd
+mos Xpark_bias_p sg13_lv_pmos 1 0.13 1 en_loc bias_p vdd
+mos Xpark_error_a sg13_lv_pmos 1 0.13 1 en_loc error_a vdd
+mos Xpark_error_b sg13_lv_pmos 1 0.13 1 en_loc error_b vdd
+mos Xpark_feed_gate sg13_lv_pmos 1 0.13 1 en_loc feed_gate vdd
+mos Xpark_inject_gate sg13_lv_pmos 1 0.13 1 en_loc inject_gate vdd
+mos Xfeed_master sg13_lv_pmos 2 0.5 1 feed_gate feed_gate vdd
+mos Xfeed sg13_lv_pmos 1.75 0.5 2 feed_gate vdd vsink
+mos Xinject_master sg13_lv_pmos 1 0.5 1 inject_gate inject_gate vdd
+
+cap Xsink_cap 19 vsink vss 1.0
+
+# INPUT STAGE
+mos Xtail sg13_lv_nmos 2 0.5 90 ib vss tail 1.0
+mos Xerror_b1 sg13_lv_nmos 1 0.13 1 outp error_b error_tail
+mos Xerror_b2 sg13_lv_nmos 1 0.13 1 outn error_b error_tail
+mos Xpark_outp sg13_lv_nmos 1 0.13 1 enb outp vss
+mos Xpark_outn sg13_lv_nmos 1 0.13 1 enb outn vss
+
+# Input pair in two-finger units, ABBA twice
+foreach {index side} {1 p 2 n 3 n 4 p 5 p 6 n 7 n 8 p} {
+    set drain [expr {$side eq "p" ? "outn" : "outp"}]
+    mos Xin_${side}_$index sg13_lv_nmos 2 0.13 2 in$side tail $drain
+}
+mos Xsink_p sg13_lv_nmos 2 0.26 2 vsink vss gate_p
+mos Xsink_n sg13_lv_nmos 2 0.26 2 vsink vss gate_n
+
+# LOADS
+# Loads and bleeds of both sides interleaved, each side mirrored about the centre.
+# The outputs take the inner contacts.
+mos Xseries_p sg13_lv_pmos 2 0.13 5 enb outp top_p 1.0
+foreach {index kind side} {1 load p 2 bleed n 3 load n 4 bleed p 5 load p 6 bleed n
+    7 bleed p 8 load n 9 bleed n 10 load p 11 bleed p 12 load n} {
+    set out out$side
+    if {$kind eq "load"} {
+        mos X${kind}_${side}_$index sg13_lv_pmos 2 0.13 2 gate_$side vdd $out
+    } else {
+        mos X${kind}_${side}_$index sg13_lv_pmos 2 0.16 6 bias_p vdd $out
+    }
+}
+mos Xseries_n sg13_lv_pmos 2 0.13 5 enb outn top_n
+mos Xsense_p sg13_lv_pmos 2 0.13 1 gate_p sense vdd
+mos Xsense_n sg13_lv_pmos 2 0.13 1 gate_n sense vdd
+mos Xpark_gate_p sg13_lv_pmos 1 0.13 1 en_loc gate_p vdd
+mos Xpark_gate_n sg13_lv_pmos 1 0.13 1 en_loc gate_n vdd
+foreach side {p n} {
+    mos Xfixed_$side sg13_lv_pmos 0.75 0.13 1 enb top_$side shift_$side
+    mos Xshort_b_$side sg13_lv_pmos 0.375 0.13 1 q0 top_$side shift_$side
+    mos Xshort_a_$side sg13_lv_pmos 0.75 0.13 1 q1 top_$side shift_$side
+    mos Xinject_$side sg13_lv_pmos 2.2 0.5 5 inject_gate shift_$side vdd
+}
+
+cap Xbypass_p 20 shift_p gate_p 1.0
+cap Xbypass_n 20 shift_n gate_n 1.0
+
+# Q ARRAY
+# Clamp bars of both sides mirrored about the centre, each level string stacked in one column
+# beside a dummy. The level string ends on the load gate at the bottom, and its top end goes
+# back down to the shift node on a Metal2 line between the columns.
+set x [expr {$cursor + 2.0 + 1.42}]
+set left_edge [expr {$x + 1.42}]
+dummy Xq_dummy_left 214 $x
+foreach side {p n} {
+    if {$side eq "n"} {
+        set clamp {}
+        foreach index {4 3 2 1} {
+            set x [expr {$x + $pitch}]
+            lappend clamp [bar Xclamp${index}_n 214 $x 0]
+        }
+        set clamp [lreverse $clamp]
+    } else {
+        set x [expr {$x + $pitch}]
+        set level_x $x
+        set clamp {}
+        foreach index {1 2 3 4} {
+            set x [expr {$x + $pitch}]
+            lappend clamp [bar Xclamp${index}_p 214 $x 0]
+        }
+    }
+    if {$side eq "n"} {
+        set x [expr {$x + $pitch}]
+        set level_x $x
+    }
+    set level {}
+    foreach index {3 2 1} step {0 1 2} {
+        lappend level [bar Xlevel${index}_$side 71 $level_x [expr {$step * 74.04}]]
+    }
+    head_drop top_$side [lindex $clamp 0 0]
+    jumper [lindex $clamp 0 1] [lindex $clamp 1 1]
+    jumper [lindex $clamp 1 0] [lindex $clamp 2 0]
+    jumper [lindex $clamp 2 1] [lindex $clamp 3 1]
+    head_drop shift_$side [lindex $clamp 3 0]
+    head_drop gate_$side [lindex $level 0 0]
+    jumper [lindex $level 0 1] [lindex $level 1 0]
+    jumper [lindex $level 1 1] [lindex $level 2 0]
+    lassign [lindex $level 2 1] xh yh
+    set xl [expr {$level_x + ($side eq "p" ? -1.42 : 1.42)}]
+    rect metal2 [expr {min($xh, $xl) - 0.18}] [expr {$yh - 0.2}] [expr {max($xh, $xl) + 0.18}] [expr {$yh + 0.2}]
+    rect metal2 [expr {$xl - 0.15}] 0 [expr {$xl + 0.15}] $yh
+    drop shift_$side metal2 $xl 0
+}
+set x [expr {$x + $pitch}]
+dummy Xq_dummy_right 214 $x
+set cursor [expr {$x + 1.42}]
+
+# CHANNEL
+# One track a net, the critical nodes nearest the row.
+set order {outp outn gate_p gate_n tail inp inn shift_p shift_n top_p top_n bias_p vsink sense
+    inject_gate feed_gate error_a error_b error_m error_tail target target_foot en_loc enb q0 q1 ib
+    vdd vss}
+set span [dict create]
+foreach item $drops {
+    lassign $item net layer x y
+    if {[lsearch -exact $order $net] < 0} {
+        error "no track for $net"
+    }
+    if {[dict exists $span $net]} {
+        lassign [dict get $span $net] low high
+        dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set span $net [list $x $x]
+    }
+}
+foreach net $order index [lsearch -all $order *] {
+    set y [expr {$track_top - $index * $track_pitch}]
+    dict set track $net $y
+    lassign [dict get $span $net] low high
+    rect metal3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
+}
+foreach item $drops {
+    lassign $item net layer x y
+    set yt [dict get $track $net]
+    rect $layer [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] $y
+    via [expr {$layer eq "metal2" ? "via2" : "via3"}] $x $yt
+}
+
+# PORTS
+set number 0
+foreach net {vdd vss inp inn outp outn ib q1 q0 enb} {
+    set y [dict get $track $net]
+    set x [lindex [dict get $span $net] 0]
+    box [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    label $net c metal3
+    select area label
+    port make [incr number]
+    select clear
+}
+
+select top cell
+writeall force
+gds write limiter2.gds
+quit -noprompt
