@@ -6,10 +6,10 @@ cellname delete (UNNAMED)
 box 0 0 0 0
 
 # DRAWING RULES
-# One row of devices, bottoms at y = 0, over a channel of horizontal Metal3 tracks (one a net).
-# Every terminal drops straight down to its track: gates, taps and resistor heads on Metal2,
-# sources, drains and capacitor plates on Metal4.
-set wire 0.3
+# One row of devices, bottoms at y = 0, over a channel of horizontal Metal3 tracks. Every
+# terminal drops straight down to its own net's track: gates, taps and resistor heads on Metal2,
+# sources, drains and capacitor plates on Metal4. Sources on the supply go up to the tap ring
+# on Metal1 instead. The capacitors sit over the resistor arrays.
 set track_top -1.2
 set track_pitch 0.6
 set cursor 0.0
@@ -56,6 +56,7 @@ proc place {name gap} {
 # Gate contacts face the channel. Contacts of even index take one net, odd the other; with
 # several fingers each set is joined by its own Metal3 strap across the diffusion.
 proc mos {name model w l nf gate even odd {gap 0}} {
+    set supply [expr {[string match *pmos $model] ? "vdd" : "vss"}]
     set small [expr {$nf == 1 && $w < 0.58}]
     set options [list topc 0 botc 1 guard 1 conn_gates [expr {$nf > 1}] set_y_to_guard 0.35]
     if {$small} {
@@ -63,6 +64,12 @@ proc mos {name model w l nf gate even odd {gap 0}} {
     }
     if {$nf > 1 && $l >= 0.42} {
         lappend options viasrc 80 viadrn 80
+    }
+    if {$even eq $supply} {
+        lappend options viadrn 0
+    }
+    if {$odd eq $supply} {
+        lappend options viasrc 0
     }
     fresh
     magic::gencell sg13g2::$model $name w $w l $l nf $nf {*}$options
@@ -88,27 +95,28 @@ proc mos {name model w l nf gate even odd {gap 0}} {
         select clear
     }
 
-    if {$nf == 1} {
-        foreach k {0 1} net [list $even $odd] {
-            set x [expr {$x0 + $k * $pitch}]
-            if {$w < 0.5} {
-                rect metal1 [expr {$x - 0.13}] [expr {$ymid - 0.08}] [expr {$x + 0.13}] [expr {$ymid + 0.32}]
+    foreach parity {0 1} net [list $even $odd] {
+        set first [expr {$x0 + $parity * $pitch}]
+        set last [expr {$x0 + ($nf - ($nf - $parity) % 2) * $pitch}]
+        if {$net eq $supply} {
+            for {set x $first} {$x < $last + 0.01} {set x [expr {$x + 2 * $pitch}]} {
+                rect metal1 [expr {$x - 0.13}] $ymid [expr {$x + 0.13}] [expr {$top - 0.33}]
             }
-            rect metal2 [expr {$x - 0.15}] [expr {$ymid - 0.1}] [expr {$x + 0.15}] [expr {$ymid + 0.4}]
-            rect metal3 [expr {$x - 0.15}] [expr {$ymid - 0.1}] [expr {$x + 0.15}] [expr {$ymid + 0.4}]
-            via via2 $x [expr {$ymid + 0.15}]
-            via via3 $x [expr {$ymid + 0.15}]
-            drop $net metal4 $x [expr {$ymid + 0.15}]
-        }
-    } else {
-        foreach parity {0 1} net [list $even $odd] {
+        } elseif {$nf == 1} {
+            if {$w < 0.5} {
+                rect metal1 [expr {$first - 0.13}] [expr {$ymid - 0.08}] [expr {$first + 0.13}] [expr {$ymid + 0.32}]
+            }
+            rect metal2 [expr {$first - 0.15}] [expr {$ymid - 0.1}] [expr {$first + 0.15}] [expr {$ymid + 0.4}]
+            rect metal3 [expr {$first - 0.15}] [expr {$ymid - 0.1}] [expr {$first + 0.15}] [expr {$ymid + 0.4}]
+            via via2 $first [expr {$ymid + 0.15}]
+            via via3 $first [expr {$ymid + 0.15}]
+            drop $net metal4 $first [expr {$ymid + 0.15}]
+        } else {
             set y [expr {$ymid + ($parity ? 0.3 : -0.3)}]
-            set first [expr {$x0 + $parity * $pitch}]
-            set last [expr {$x0 + ($nf - ($nf - $parity) % 2) * $pitch}]
             set reach [expr {$first == $last ? 0.25 : 0.15}]
             rect metal3 [expr {$first - $reach}] [expr {$y - 0.15}] [expr {$last + $reach}] [expr {$y + 0.15}]
-            for {set k $parity} {$k <= $nf} {incr k 2} {
-                via via2 [expr {$x0 + $k * $pitch}] $y
+            for {set x $first} {$x < $last + 0.01} {set x [expr {$x + 2 * $pitch}]} {
+                via via2 $x $y
             }
             via via3 $first $y
             drop $net metal4 $first $y
@@ -129,7 +137,7 @@ proc mos {name model w l nf gate even odd {gap 0}} {
     set xr [expr {$left + 0.46}]
     set yr [expr {$bottom + 0.46}]
     via via1 $xr $yr
-    drop [expr {[string match *pmos $model] ? "vdd" : "vss"}] metal2 $xr $yr
+    drop $supply metal2 $xr $yr
 }
 
 # RSIL
@@ -166,31 +174,33 @@ proc dummy {name l x} {
 }
 
 # CMIM
-# The bottom plate (Metal5) leaves by a tab, the top plate by a TopMetal1 strap to a via stack,
-# both ending on Metal4 below the plate.
-proc cap {name side top bottom gap} {
+# The plate's lower left corner goes to (x, y). The bottom plate (Metal5) leaves by a tab at
+# tab, the top plate by a TopMetal1 strap at strap to a via stack; both end on Metal4 under the
+# plate's edge.
+proc cap {name side x y top bottom tab strap} {
     fresh
     magic::gencell sg13g2::cap_cmim $name w $side l $side
-    lassign [place $name [expr {$gap + 0.0}]] left low right high
-    set cx [expr {($left + $right) / 2.0}]
-    set cy [expr {($low + $high) / 2.0}]
     select cell $name
-    move to $left 5.0
+    move to $x $y
     select clear
-    set base 5.0
-    rect metal5 [expr {$cx + 3.0}] 1.0 [expr {$cx + 4.0}] [expr {$base + 0.5}]
-    via via4 [expr {$cx + 3.5}] 1.5
-    drop $bottom metal4 [expr {$cx + 3.5}] 1.5
-    rect metal6 [expr {$cx - 4.0}] 0.6 [expr {$cx - 2.0}] [expr {$base + $side / 2.0}]
-    rect metal5 [expr {$cx - 3.6}] 1.0 [expr {$cx - 2.4}] 2.2
-    rect via5 [expr {$cx - 3.5}] 1.1 [expr {$cx - 2.5}] 2.1
-    via via4 [expr {$cx - 3.0}] 1.6
-    drop $top metal4 [expr {$cx - 3.0}] 1.6
+    set middle [expr {$y + ($side + 1.2) / 2.0}]
+
+    rect metal5 [expr {$tab - 0.5}] 1.0 [expr {$tab + 0.5}] [expr {$y + 0.5}]
+    via via4 $tab 1.5
+    drop $bottom metal4 $tab 1.5
+
+    rect metal6 [expr {$strap - 1.0}] 1.5 [expr {$strap + 1.0}] $middle
+    rect metal5 [expr {$strap - 0.6}] 1.9 [expr {$strap + 0.6}] 3.1
+    rect via5 [expr {$strap - 0.5}] 2.0 [expr {$strap + 0.5}] 3.0
+    via via4 $strap 2.5
+    drop $top metal4 $strap 2.5
 }
 
 # DIVIDER
-# Ten bars in a snake, every junction at the top except the taps at the bottom.
+# Ten bars in a snake, every junction at the top except the taps at the bottom. The servo
+# capacitors sit over it.
 set pitch 2.84
+set divider $cursor
 set x [expr {$cursor + 1.42}]
 dummy Xtarget_dummy_left 167 $x
 set heads {}
@@ -207,16 +217,16 @@ head_drop vdd [lindex $heads 0 0]
 foreach {a b} {0 1 2 3 4 5 6 7 8 9} {
     jumper [lindex $heads $a 1] [lindex $heads $b 1]
 }
-foreach {a b} {3 4 5 6 7 8} {
+foreach {a b} {1 2 3 4 5 6 7 8} {
     jumper [lindex $heads $a 0] [lindex $heads $b 0]
 }
-jumper [lindex $heads 1 0] [lindex $heads 2 0]
 head_drop target [lindex $heads 1 0]
 head_drop target_foot [lindex $heads 9 0]
 
-cap Xerror_cap 10 bias_p vss 1.0
+cap Xerror_cap 10 [expr {$divider + 0.5}] 6.0 bias_p vss [expr {$divider + 1.5}] [expr {$divider + 5.0}]
+cap Xsink_cap 19 [expr {$divider + 13.0}] 6.0 vsink vss [expr {$divider + 14.0}] [expr {$divider + 17.5}]
 
-# DROP SERVO AND POWER-DOWN
+# DROP SERVO, SHIFT SERVO AND POWER-DOWN
 mos Xtarget_switch sg13_lv_nmos 2 0.13 1 en_loc target_foot vss 1.0
 mos Xenable_n sg13_lv_nmos 0.5 0.13 1 enb en_loc vss
 mos Xerror_tail sg13_lv_nmos 2 0.5 1 ib error_tail vss
@@ -248,8 +258,6 @@ mos Xfeed_master sg13_lv_pmos 2 0.5 1 feed_gate feed_gate vdd
 mos Xfeed sg13_lv_pmos 1.75 0.5 2 feed_gate vdd vsink
 mos Xinject_master sg13_lv_pmos 1 0.5 1 inject_gate inject_gate vdd
 
-cap Xsink_cap 19 vsink vss 1.0
-
 # INPUT STAGE
 mos Xtail sg13_lv_nmos 2 0.5 90 ib vss tail 1.0
 mos Xerror_b1 sg13_lv_nmos 1 0.13 1 outp error_b error_tail
@@ -262,92 +270,86 @@ foreach {index side} {1 p 2 n 3 n 4 p 5 p 6 n 7 n 8 p} {
     set drain [expr {$side eq "p" ? "outn" : "outp"}]
     mos Xin_${side}_$index sg13_lv_nmos 2 0.13 2 in$side tail $drain
 }
-mos Xsink_p sg13_lv_nmos 2 0.26 2 vsink vss gate_p
-mos Xsink_n sg13_lv_nmos 2 0.26 2 vsink vss gate_n
 
 # LOADS
 # Loads and bleeds of both sides interleaved, each side mirrored about the centre.
 # The outputs take the inner contacts.
-mos Xseries_p sg13_lv_pmos 2 0.13 5 enb outp top_p 1.0
 foreach {index kind side} {1 load p 2 bleed n 3 load n 4 bleed p 5 load p 6 bleed n
     7 bleed p 8 load n 9 bleed n 10 load p 11 bleed p 12 load n} {
     set out out$side
+    set gap [expr {$index == 1 ? 1.0 : 0}]
     if {$kind eq "load"} {
-        mos X${kind}_${side}_$index sg13_lv_pmos 2 0.13 2 gate_$side vdd $out
+        mos X${kind}_${side}_$index sg13_lv_pmos 2 0.13 2 gate_$side vdd $out $gap
     } else {
-        mos X${kind}_${side}_$index sg13_lv_pmos 2 0.16 6 bias_p vdd $out
+        mos X${kind}_${side}_$index sg13_lv_pmos 2 0.16 6 bias_p vdd $out $gap
     }
 }
+mos Xseries_p sg13_lv_pmos 2 0.13 5 enb outp top_p
 mos Xseries_n sg13_lv_pmos 2 0.13 5 enb outn top_n
-mos Xsense_p sg13_lv_pmos 2 0.13 1 gate_p sense vdd
-mos Xsense_n sg13_lv_pmos 2 0.13 1 gate_n sense vdd
-mos Xpark_gate_p sg13_lv_pmos 1 0.13 1 en_loc gate_p vdd
-mos Xpark_gate_n sg13_lv_pmos 1 0.13 1 en_loc gate_n vdd
+
+# Q SETTING AND SHIFT
 foreach side {p n} {
     mos Xfixed_$side sg13_lv_pmos 0.75 0.13 1 enb top_$side shift_$side
     mos Xshort_b_$side sg13_lv_pmos 0.375 0.13 1 q0 top_$side shift_$side
     mos Xshort_a_$side sg13_lv_pmos 0.75 0.13 1 q1 top_$side shift_$side
-    mos Xinject_$side sg13_lv_pmos 2.2 0.5 5 inject_gate shift_$side vdd
 }
-
-cap Xbypass_p 20 shift_p gate_p 1.0
-cap Xbypass_n 20 shift_n gate_n 1.0
+mos Xinject_p sg13_lv_pmos 2.2 0.5 5 inject_gate shift_p vdd
+mos Xinject_n sg13_lv_pmos 2.2 0.5 5 inject_gate shift_n vdd
+mos Xsense_p sg13_lv_pmos 2 0.13 1 gate_p sense vdd
+mos Xpark_gate_p sg13_lv_pmos 1 0.13 1 en_loc gate_p vdd
+mos Xpark_gate_n sg13_lv_pmos 1 0.13 1 en_loc gate_n vdd
+mos Xsense_n sg13_lv_pmos 2 0.13 1 gate_n sense vdd
+mos Xsink_p sg13_lv_nmos 2 0.26 2 vsink vss gate_p 1.0
+mos Xsink_n sg13_lv_nmos 2 0.26 2 vsink vss gate_n
 
 # Q ARRAY
-# Clamp bars of both sides mirrored about the centre, each level string stacked in one column
-# beside a dummy. The level string ends on the load gate at the bottom, and its top end goes
-# back down to the shift node on a Metal2 line between the columns.
-set x [expr {$cursor + 2.0 + 1.42}]
-set left_edge [expr {$x + 1.42}]
+# The level bars of the p side, then of the n side, then the clamp bars of each side, between
+# two dummies. Each string snakes from the bottom; a level string ends on its load gate at the
+# bottom and on the shift node at the top, which comes back down on a Metal2 line between
+# columns. The bypass capacitors sit over the array.
+set array [expr {$cursor + 1.0}]
+set x [expr {$array + 1.42}]
 dummy Xq_dummy_left 214 $x
 foreach side {p n} {
-    if {$side eq "n"} {
-        set clamp {}
-        foreach index {4 3 2 1} {
-            set x [expr {$x + $pitch}]
-            lappend clamp [bar Xclamp${index}_n 214 $x 0]
-        }
-        set clamp [lreverse $clamp]
-    } else {
-        set x [expr {$x + $pitch}]
-        set level_x $x
-        set clamp {}
-        foreach index {1 2 3 4} {
-            set x [expr {$x + $pitch}]
-            lappend clamp [bar Xclamp${index}_p 214 $x 0]
-        }
-    }
-    if {$side eq "n"} {
-        set x [expr {$x + $pitch}]
-        set level_x $x
-    }
     set level {}
-    foreach index {3 2 1} step {0 1 2} {
-        lappend level [bar Xlevel${index}_$side 71 $level_x [expr {$step * 74.04}]]
+    foreach index {3 2 1} {
+        set x [expr {$x + $pitch}]
+        lappend level [bar Xlevel${index}_$side 71 $x 0]
+    }
+    head_drop gate_$side [lindex $level 0 0]
+    jumper [lindex $level 0 1] [lindex $level 1 1]
+    jumper [lindex $level 1 0] [lindex $level 2 0]
+    lassign [lindex $level 2 1] xh yh
+    set xl [expr {$x + 1.42}]
+    rect metal2 [expr {$xh - 0.18}] [expr {$yh - 0.2}] [expr {$xl + 0.15}] [expr {$yh + 0.2}]
+    rect metal2 [expr {$xl - 0.15}] 0 [expr {$xl + 0.15}] $yh
+    drop shift_$side metal2 $xl 0
+}
+foreach side {p n} {
+    set clamp {}
+    foreach index {1 2 3 4} {
+        set x [expr {$x + $pitch}]
+        lappend clamp [bar Xclamp${index}_$side 214 $x 0]
     }
     head_drop top_$side [lindex $clamp 0 0]
     jumper [lindex $clamp 0 1] [lindex $clamp 1 1]
     jumper [lindex $clamp 1 0] [lindex $clamp 2 0]
     jumper [lindex $clamp 2 1] [lindex $clamp 3 1]
     head_drop shift_$side [lindex $clamp 3 0]
-    head_drop gate_$side [lindex $level 0 0]
-    jumper [lindex $level 0 1] [lindex $level 1 0]
-    jumper [lindex $level 1 1] [lindex $level 2 0]
-    lassign [lindex $level 2 1] xh yh
-    set xl [expr {$level_x + ($side eq "p" ? -1.42 : 1.42)}]
-    rect metal2 [expr {min($xh, $xl) - 0.18}] [expr {$yh - 0.2}] [expr {max($xh, $xl) + 0.18}] [expr {$yh + 0.2}]
-    rect metal2 [expr {$xl - 0.15}] 0 [expr {$xl + 0.15}] $yh
-    drop shift_$side metal2 $xl 0
 }
 set x [expr {$x + $pitch}]
 dummy Xq_dummy_right 214 $x
 set cursor [expr {$x + 1.42}]
 
+cap Xbypass_p 20 [expr {$array + 0.5}] 6.0 shift_p gate_p [expr {$array + 1.5}] [expr {$array + 5.0}]
+cap Xbypass_n 20 [expr {$array + 23.0}] 6.0 shift_n gate_n [expr {$array + 24.0}] [expr {$array + 27.5}]
+
 # CHANNEL
-# One track a net, the critical nodes nearest the row.
-set order {outp outn gate_p gate_n tail inp inn shift_p shift_n top_p top_n bias_p vsink sense
-    inject_gate feed_gate error_a error_b error_m error_tail target target_foot en_loc enb q0 q1 ib
-    vdd vss}
+# Track table, nearest the row first. The outputs and the Q nodes, which set the bandwidth,
+# keep an empty track on each side.
+set order {outp - - outn - top_p - top_n - shift_p - shift_n - gate_p - gate_n - tail inp inn
+    bias_p vsink sense inject_gate feed_gate error_a error_b error_m error_tail target target_foot
+    en_loc enb q0 q1 ib vdd vss}
 set span [dict create]
 foreach item $drops {
     lassign $item net layer x y
@@ -362,6 +364,9 @@ foreach item $drops {
     }
 }
 foreach net $order index [lsearch -all $order *] {
+    if {$net eq "-"} {
+        continue
+    }
     set y [expr {$track_top - $index * $track_pitch}]
     dict set track $net $y
     lassign [dict get $span $net] low high
