@@ -140,6 +140,79 @@ proc mos {name model w l nf gate even odd {gap 0}} {
     drop $supply metal2 $xr $yr
 }
 
+# INTERDIGITATED STRIP
+# Two devices share one diffusion in units of two fingers about an odd contact: odd lists the
+# drain net of each unit and gates its gate net (one net joins every gate). The even contacts
+# take the common net. Each drain net has its own Metal3 strap along the strip.
+proc strip {name model l nf gates odd even {gap 0}} {
+    set supply [expr {[string match *pmos $model] ? "vdd" : "vss"}]
+    set shared [expr {[llength $gates] == 1}]
+    set options [list topc 0 botc 1 guard 1 conn_gates $shared set_y_to_guard 0.35]
+    if {!$shared} {
+        lappend options viagate 0 set_y_to_guard 0.8
+    }
+    if {$even eq $supply} {
+        lappend options viadrn 0
+    }
+    fresh
+    magic::gencell sg13g2::$model $name w 2 l $l nf $nf {*}$options
+    lassign [place $name $gap] left bottom right top
+    set pitch [expr {$l + 0.38}]
+    lassign [label_point $name/D0] x0 ymid
+    lassign [label_point $name/[expr {$shared ? "G" : "G0"}]] xg yg
+
+    if {$even eq $supply} {
+        for {set k 0} {$k <= $nf} {incr k 2} {
+            set x [expr {$x0 + $k * $pitch}]
+            rect metal1 [expr {$x - 0.13}] $ymid [expr {$x + 0.13}] [expr {$top - 0.33}]
+        }
+        set offset 0.5
+    } else {
+        rect metal3 [expr {$x0 - 0.15}] [expr {$ymid - 0.15}] [expr {$x0 + $nf * $pitch + 0.15}] [expr {$ymid + 0.15}]
+        for {set k 0} {$k <= $nf} {incr k 2} {
+            via via2 [expr {$x0 + $k * $pitch}] $ymid
+        }
+        via via3 $x0 $ymid
+        drop $even metal4 $x0 $ymid
+        set offset 0.6
+    }
+
+    foreach net [lsort -unique $odd] y [list [expr {$ymid - $offset}] [expr {$ymid + $offset}]] {
+        set units [lsearch -all -exact $odd $net]
+        set first [expr {$x0 + (2 * [lindex $units 0] + 1) * $pitch}]
+        set last [expr {$x0 + (2 * [lindex $units end] + 1) * $pitch}]
+        rect metal3 [expr {$first - 0.15}] [expr {$y - 0.15}] [expr {$last + 0.15}] [expr {$y + 0.15}]
+        foreach unit $units {
+            via via2 [expr {$x0 + (2 * $unit + 1) * $pitch}] $y
+        }
+        via via3 $first $y
+        drop $net metal4 $first $y
+    }
+
+    if {$shared} {
+        drop $gates metal2 [expr {$x0 + $pitch / 2.0}] $yg
+    } else {
+        # The two gate contacts of a unit are joined on Metal1 below them, clear of the drain
+        # contact between them, and leave by the unit's own via.
+        foreach net $gates unit [lsearch -all $gates *] {
+            set x [expr {$x0 + (2 * $unit + 1) * $pitch}]
+            set y [expr {$yg - 0.4}]
+            foreach finger {-0.5 0.5} {
+                set xf [expr {$x + $finger * $pitch}]
+                rect metal1 [expr {$xf - 0.13}] $y [expr {$xf + 0.13}] $yg
+            }
+            rect metal1 [expr {$x - $pitch / 2.0 - 0.13}] [expr {$y - 0.13}] [expr {$x + $pitch / 2.0 + 0.13}] [expr {$y + 0.13}]
+            via via1 $x $y
+            drop $net metal2 $x $y
+        }
+    }
+
+    set xr [expr {$left + 0.46}]
+    set yr [expr {$bottom + 0.46}]
+    via via1 $xr $yr
+    drop $supply metal2 $xr $yr
+}
+
 # RSIL
 # A bar stands on its lower head at y0. Its heads carry Metal2 pads from the generator.
 proc bar {name l x y0} {
@@ -258,50 +331,6 @@ mos Xfeed_master sg13_lv_pmos 2 0.5 1 feed_gate feed_gate vdd
 mos Xfeed sg13_lv_pmos 1.75 0.5 2 feed_gate vdd vsink
 mos Xinject_master sg13_lv_pmos 1 0.5 1 inject_gate inject_gate vdd
 
-# INPUT STAGE
-mos Xtail sg13_lv_nmos 2 0.5 90 ib vss tail 1.0
-mos Xerror_b1 sg13_lv_nmos 1 0.13 1 outp error_b error_tail
-mos Xerror_b2 sg13_lv_nmos 1 0.13 1 outn error_b error_tail
-mos Xpark_outp sg13_lv_nmos 1 0.13 1 enb outp vss
-mos Xpark_outn sg13_lv_nmos 1 0.13 1 enb outn vss
-
-# Input pair in two-finger units, ABBA twice
-foreach {index side} {1 p 2 n 3 n 4 p 5 p 6 n 7 n 8 p} {
-    set drain [expr {$side eq "p" ? "outn" : "outp"}]
-    mos Xin_${side}_$index sg13_lv_nmos 2 0.13 2 in$side tail $drain
-}
-
-# LOADS
-# Loads and bleeds of both sides interleaved, each side mirrored about the centre.
-# The outputs take the inner contacts.
-foreach {index kind side} {1 load p 2 bleed n 3 load n 4 bleed p 5 load p 6 bleed n
-    7 bleed p 8 load n 9 bleed n 10 load p 11 bleed p 12 load n} {
-    set out out$side
-    set gap [expr {$index == 1 ? 1.0 : 0}]
-    if {$kind eq "load"} {
-        mos X${kind}_${side}_$index sg13_lv_pmos 2 0.13 2 gate_$side vdd $out $gap
-    } else {
-        mos X${kind}_${side}_$index sg13_lv_pmos 2 0.16 6 bias_p vdd $out $gap
-    }
-}
-mos Xseries_p sg13_lv_pmos 2 0.13 5 enb outp top_p
-mos Xseries_n sg13_lv_pmos 2 0.13 5 enb outn top_n
-
-# Q SETTING AND SHIFT
-foreach side {p n} {
-    mos Xfixed_$side sg13_lv_pmos 0.75 0.13 1 enb top_$side shift_$side
-    mos Xshort_b_$side sg13_lv_pmos 0.375 0.13 1 q0 top_$side shift_$side
-    mos Xshort_a_$side sg13_lv_pmos 0.75 0.13 1 q1 top_$side shift_$side
-}
-mos Xinject_p sg13_lv_pmos 2.2 0.5 5 inject_gate shift_p vdd
-mos Xinject_n sg13_lv_pmos 2.2 0.5 5 inject_gate shift_n vdd
-mos Xsense_p sg13_lv_pmos 2 0.13 1 gate_p sense vdd
-mos Xpark_gate_p sg13_lv_pmos 1 0.13 1 en_loc gate_p vdd
-mos Xpark_gate_n sg13_lv_pmos 1 0.13 1 en_loc gate_n vdd
-mos Xsense_n sg13_lv_pmos 2 0.13 1 gate_n sense vdd
-mos Xsink_p sg13_lv_nmos 2 0.26 2 vsink vss gate_p 1.0
-mos Xsink_n sg13_lv_nmos 2 0.26 2 vsink vss gate_n
-
 # Q ARRAY
 # The level bars of the p side, then of the n side, then the clamp bars of each side, between
 # two dummies. Each string snakes from the bottom; a level string ends on its load gate at the
@@ -344,12 +373,47 @@ set cursor [expr {$x + 1.42}]
 cap Xbypass_p 20 [expr {$array + 0.5}] 6.0 shift_p gate_p [expr {$array + 1.5}] [expr {$array + 5.0}]
 cap Xbypass_n 20 [expr {$array + 23.0}] 6.0 shift_n gate_n [expr {$array + 24.0}] [expr {$array + 27.5}]
 
+# SHIFT AND Q SETTING
+mos Xsink_p sg13_lv_nmos 2 0.26 2 vsink vss gate_p 1.0
+mos Xsink_n sg13_lv_nmos 2 0.26 2 vsink vss gate_n
+mos Xsense_p sg13_lv_pmos 2 0.13 1 gate_p sense vdd 1.0
+mos Xpark_gate_p sg13_lv_pmos 1 0.13 1 en_loc gate_p vdd
+mos Xpark_gate_n sg13_lv_pmos 1 0.13 1 en_loc gate_n vdd
+mos Xsense_n sg13_lv_pmos 2 0.13 1 gate_n sense vdd
+mos Xinject_p sg13_lv_pmos 2.2 0.5 5 inject_gate shift_p vdd
+mos Xinject_n sg13_lv_pmos 2.2 0.5 5 inject_gate shift_n vdd
+foreach side {p n} {
+    mos Xfixed_$side sg13_lv_pmos 0.75 0.13 1 enb top_$side shift_$side
+    mos Xshort_b_$side sg13_lv_pmos 0.375 0.13 1 q0 top_$side shift_$side
+    mos Xshort_a_$side sg13_lv_pmos 0.75 0.13 1 q1 top_$side shift_$side
+}
+mos Xseries_p sg13_lv_pmos 2 0.13 5 enb outp top_p
+mos Xseries_n sg13_lv_pmos 2 0.13 5 enb outn top_n
+
+# OUTPUTS
+mos Xerror_b1 sg13_lv_nmos 1 0.13 1 outp error_b error_tail 1.0
+mos Xerror_b2 sg13_lv_nmos 1 0.13 1 outn error_b error_tail
+mos Xpark_outp sg13_lv_nmos 1 0.13 1 enb outp vss
+mos Xpark_outn sg13_lv_nmos 1 0.13 1 enb outn vss
+
+# Input pair, ABBA twice, on one diffusion with the tail between the units
+strip Xin sg13_lv_nmos 0.13 16 {inp inn inn inp inp inn inn inp} \
+    {outn outp outp outn outn outp outp outn} tail
+
+# Loads and bleeds, each strip interleaving both sides
+strip Xload sg13_lv_pmos 0.13 12 {gate_p gate_n gate_n gate_p gate_p gate_n} \
+    {outp outn outn outp outp outn} vdd 1.0
+strip Xbleed sg13_lv_pmos 0.16 36 bias_p \
+    {outp outn outn outp outp outn outn outp outp outn outn outp outp outn outn outp outp outn} vdd
+
+mos Xtail sg13_lv_nmos 2 0.5 90 ib vss tail 1.0
+
 # CHANNEL
 # Track table, nearest the row first. The outputs and the Q nodes, which set the bandwidth,
-# keep an empty track on each side.
+# keep an empty track on each side, and so do the two servo nodes that run the whole row.
 set order {outp - - outn - top_p - top_n - shift_p - shift_n - gate_p - gate_n - tail inp inn
-    bias_p vsink sense inject_gate feed_gate error_a error_b error_m error_tail target target_foot
-    en_loc enb q0 q1 ib vdd vss}
+    bias_p - vsink - sense inject_gate feed_gate error_a error_b error_m error_tail target
+    target_foot en_loc enb q0 q1 ib vdd vss}
 set span [dict create]
 foreach item $drops {
     lassign $item net layer x y
