@@ -24,6 +24,15 @@ proc via {layer x y} {
     rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
+# Drain and source contacts of several fingers get no generator via: a via at the strap alone
+# keeps each contact's Metal2 short, so the drain sees less of the source beside it. Its pad
+# grows toward the middle of the diffusion, away from the gate strap.
+proc contact_via {x y toward} {
+    via via1 $x $y
+    rect metal2 [expr {$x - 0.15}] [expr {min($y - 0.15, $toward)}] [expr {$x + 0.15}] [expr {max($y + 0.15, $toward)}]
+    via via2 $x $y
+}
+
 proc drop {net layer x y} {
     lappend ::drops [list $net $layer $x $y]
 }
@@ -62,8 +71,8 @@ proc mos {name model w l nf gate even odd {gap 0}} {
     if {$small} {
         lappend options viagate 0 set_y_to_guard 0.8
     }
-    if {$nf > 1 && $l >= 0.42} {
-        lappend options viasrc 80 viadrn 80
+    if {$nf > 1} {
+        lappend options viasrc 0 viadrn 0 diffcov 60
     }
     if {$even eq $supply} {
         lappend options viadrn 0
@@ -95,6 +104,7 @@ proc mos {name model w l nf gate even odd {gap 0}} {
         select clear
     }
 
+    set offset [expr {$w >= 2 && $l < 0.42 ? 0.55 : 0.3}]
     foreach parity {0 1} net [list $even $odd] {
         set first [expr {$x0 + $parity * $pitch}]
         set last [expr {$x0 + ($nf - ($nf - $parity) % 2) * $pitch}]
@@ -112,11 +122,11 @@ proc mos {name model w l nf gate even odd {gap 0}} {
             via via3 $first [expr {$ymid + 0.15}]
             drop $net metal4 $first [expr {$ymid + 0.15}]
         } else {
-            set y [expr {$ymid + ($parity ? 0.3 : -0.3)}]
+            set y [expr {$ymid + ($parity ? $offset : -$offset)}]
             set reach [expr {$first == $last ? 0.25 : 0.15}]
             rect metal3 [expr {$first - $reach}] [expr {$y - 0.15}] [expr {$last + $reach}] [expr {$y + 0.15}]
             for {set x $first} {$x < $last + 0.01} {set x [expr {$x + 2 * $pitch}]} {
-                via via2 $x $y
+                contact_via $x $y [expr {$y + ($parity ? -0.35 : 0.35)}]
             }
             via via3 $first $y
             drop $net metal4 $first $y
@@ -147,13 +157,11 @@ proc mos {name model w l nf gate even odd {gap 0}} {
 proc strip {name model l nf gates odd even {gap 0}} {
     set supply [expr {[string match *pmos $model] ? "vdd" : "vss"}]
     set shared [expr {[llength $gates] == 1}]
-    set options [list topc 0 botc 1 guard 1 conn_gates $shared set_y_to_guard 0.35]
+    set options [list topc 0 botc 1 guard 1 conn_gates $shared set_y_to_guard 0.35 viasrc 0 diffcov 60]
     if {!$shared} {
         lappend options viagate 0 set_y_to_guard 0.8
     }
-    if {$even eq $supply} {
-        lappend options viadrn 0
-    }
+    lappend options viadrn [expr {$even eq $supply ? 0 : 40}]
     fresh
     magic::gencell sg13g2::$model $name w 2 l $l nf $nf {*}$options
     lassign [place $name $gap] left bottom right top
@@ -166,15 +174,16 @@ proc strip {name model l nf gates odd even {gap 0}} {
             set x [expr {$x0 + $k * $pitch}]
             rect metal1 [expr {$x - 0.13}] $ymid [expr {$x + 0.13}] [expr {$top - 0.33}]
         }
-        set offset 0.5
+        set offset 0.65
     } else {
         rect metal3 [expr {$x0 - 0.15}] [expr {$ymid - 0.15}] [expr {$x0 + $nf * $pitch + 0.15}] [expr {$ymid + 0.15}]
         for {set k 0} {$k <= $nf} {incr k 2} {
             via via2 [expr {$x0 + $k * $pitch}] $ymid
         }
-        via via3 $x0 $ymid
-        drop $even metal4 $x0 $ymid
-        set offset 0.6
+        set x [expr {$x0 + $nf * $pitch}]
+        via via3 $x $ymid
+        drop $even metal4 $x $ymid
+        set offset 0.65
     }
 
     foreach net [lsort -unique $odd] y [list [expr {$ymid - $offset}] [expr {$ymid + $offset}]] {
@@ -183,7 +192,7 @@ proc strip {name model l nf gates odd even {gap 0}} {
         set last [expr {$x0 + (2 * [lindex $units end] + 1) * $pitch}]
         rect metal3 [expr {$first - 0.15}] [expr {$y - 0.15}] [expr {$last + 0.15}] [expr {$y + 0.15}]
         foreach unit $units {
-            via via2 [expr {$x0 + (2 * $unit + 1) * $pitch}] $y
+            contact_via [expr {$x0 + (2 * $unit + 1) * $pitch}] $y [expr {$y + ($y < $ymid ? 0.35 : -0.35)}]
         }
         via via3 $first $y
         drop $net metal4 $first $y
