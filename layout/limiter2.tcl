@@ -341,34 +341,48 @@ mos Xfeed sg13_lv_pmos 1.75 0.5 2 feed_gate vdd vsink
 mos Xinject_master sg13_lv_pmos 1 0.5 1 inject_gate inject_gate vdd
 
 # Q ARRAY
-# The level bars of the p side, then of the n side, then the clamp bars of each side, between
-# two dummies. Each string snakes from the bottom; a level string ends on its load gate at the
-# bottom and on the shift node at the top, which comes back down on a Metal2 line between
-# columns. The bypass capacitors sit over the array.
+# Each side's level bars and clamp bars, the n side mirroring the p side, between two dummies.
+# Each string snakes from the bottom. A level string ends on its load gate at the bottom and on
+# the shift node at the top, where a via stack takes it up to a TopMetal1 line down into the
+# bypass capacitor's top plate; the capacitors sit over the array.
 set array [expr {$cursor + 1.0}]
 set x [expr {$array + 1.42}]
 dummy Xq_dummy_left 214 $x
+set columns {}
 foreach side {p n} {
     set level {}
-    foreach index {3 2 1} {
-        set x [expr {$x + $pitch}]
-        lappend level [bar Xlevel${index}_$side 71 $x 0]
+    set clamp {}
+    foreach kind [expr {$side eq "p" ? {level clamp} : {clamp level}}] {
+        if {$kind eq "level"} {
+            foreach index {3 2 1} {
+                set x [expr {$x + $pitch}]
+                lappend level [bar Xlevel${index}_$side 71 $x 0]
+            }
+        } else {
+            foreach index {1 2 3 4} {
+                set x [expr {$x + $pitch}]
+                lappend clamp [bar Xclamp${index}_$side 214 $x 0]
+            }
+        }
+    }
+    if {$side eq "n"} {
+        set level [lreverse $level]
+        set clamp [lreverse $clamp]
     }
     head_drop gate_$side [lindex $level 0 0]
     jumper [lindex $level 0 1] [lindex $level 1 1]
     jumper [lindex $level 1 0] [lindex $level 2 0]
     lassign [lindex $level 2 1] xh yh
-    set xl [expr {$x + 1.42}]
-    rect metal2 [expr {$xh - 0.18}] [expr {$yh - 0.2}] [expr {$xl + 0.15}] [expr {$yh + 0.2}]
-    rect metal2 [expr {$xl - 0.15}] 0 [expr {$xl + 0.15}] $yh
-    drop shift_$side metal2 $xl 0
-}
-foreach side {p n} {
-    set clamp {}
-    foreach index {1 2 3 4} {
-        set x [expr {$x + $pitch}]
-        lappend clamp [bar Xclamp${index}_$side 214 $x 0]
-    }
+    rect metal2 [expr {$xh - 0.2}] [expr {$yh - 0.2}] [expr {$xh + 0.2}] [expr {$yh + 0.2}]
+    rect metal3 [expr {$xh - 0.2}] [expr {$yh - 0.2}] [expr {$xh + 0.2}] [expr {$yh + 0.2}]
+    rect metal4 [expr {$xh - 0.2}] [expr {$yh - 0.2}] [expr {$xh + 0.2}] [expr {$yh + 0.2}]
+    via via2 $xh $yh
+    via via3 $xh $yh
+    via via4 $xh $yh
+    rect metal5 [expr {$xh - 0.6}] [expr {$yh - 0.6}] [expr {$xh + 0.6}] [expr {$yh + 0.6}]
+    rect via5 [expr {$xh - 0.5}] [expr {$yh - 0.5}] [expr {$xh + 0.5}] [expr {$yh + 0.5}]
+    rect metal6 [expr {$xh - 1.0}] 25.0 [expr {$xh + 1.0}] [expr {$yh + 1.0}]
+
     head_drop top_$side [lindex $clamp 0 0]
     jumper [lindex $clamp 0 1] [lindex $clamp 1 1]
     jumper [lindex $clamp 1 0] [lindex $clamp 2 0]
@@ -380,7 +394,7 @@ dummy Xq_dummy_right 214 $x
 set cursor [expr {$x + 1.42}]
 
 cap Xbypass_p 20 [expr {$array + 0.5}] 6.0 shift_p gate_p [expr {$array + 1.5}] [expr {$array + 5.0}]
-cap Xbypass_n 20 [expr {$array + 23.0}] 6.0 shift_n gate_n [expr {$array + 24.0}] [expr {$array + 27.5}]
+cap Xbypass_n 20 [expr {$array + 23.0}] 6.0 shift_n gate_n [expr {$array + 43.5}] [expr {$array + 40.0}]
 
 # SHIFT AND Q SETTING
 mos Xsink_p sg13_lv_nmos 2 0.26 2 vsink vss gate_p 1.0
