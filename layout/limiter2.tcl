@@ -340,9 +340,20 @@ mos Xfeed_master sg13_lv_pmos 2 0.5 1 feed_gate feed_gate vdd
 mos Xfeed sg13_lv_pmos 1.75 0.5 2 feed_gate vdd vsink
 mos Xinject_master sg13_lv_pmos 1 0.5 1 inject_gate inject_gate vdd
 
+# LOAD GATES AND SHIFT
+mos Xsink_p sg13_lv_nmos 2 0.26 2 vsink vss gate_p 1.0
+mos Xsink_n sg13_lv_nmos 2 0.26 2 vsink vss gate_n
+mos Xsense_p sg13_lv_pmos 2 0.13 1 gate_p sense vdd 1.0
+mos Xpark_gate_p sg13_lv_pmos 1 0.13 1 en_loc gate_p vdd
+mos Xpark_gate_n sg13_lv_pmos 1 0.13 1 en_loc gate_n vdd
+mos Xsense_n sg13_lv_pmos 2 0.13 1 gate_n sense vdd
+mos Xinject_p sg13_lv_pmos 2.2 0.5 5 inject_gate shift_p vdd
+mos Xinject_n sg13_lv_pmos 2.2 0.5 5 inject_gate shift_n vdd
+
 # Q ARRAY
 # Each side's level bars and clamp bars, the n side mirroring the p side, between two dummies.
-# Each string snakes from the bottom. A level string ends on its load gate at the bottom and on
+# Each string snakes from the bottom, the clamp strings from the centre, where the Q setting
+# devices are nearest. A level string ends on its load gate at the bottom and on
 # the shift node at the top, where a via stack takes it up to a TopMetal1 line down into the
 # bypass capacitor's top plate; the capacitors sit over the array.
 set array [expr {$cursor + 1.0}]
@@ -354,20 +365,21 @@ foreach side {p n} {
     set clamp {}
     foreach kind [expr {$side eq "p" ? {level clamp} : {clamp level}}] {
         if {$kind eq "level"} {
-            foreach index {3 2 1} {
+            foreach index [expr {$side eq "p" ? {3 2 1} : {1 2 3}}] {
                 set x [expr {$x + $pitch}]
                 lappend level [bar Xlevel${index}_$side 71 $x 0]
             }
         } else {
-            foreach index {1 2 3 4} {
+            foreach index [expr {$side eq "p" ? {4 3 2 1} : {1 2 3 4}}] {
                 set x [expr {$x + $pitch}]
                 lappend clamp [bar Xclamp${index}_$side 214 $x 0]
             }
         }
     }
-    if {$side eq "n"} {
-        set level [lreverse $level]
+    if {$side eq "p"} {
         set clamp [lreverse $clamp]
+    } else {
+        set level [lreverse $level]
     }
     head_drop gate_$side [lindex $level 0 0]
     jumper [lindex $level 0 1] [lindex $level 1 1]
@@ -396,17 +408,10 @@ set cursor [expr {$x + 1.42}]
 cap Xbypass_p 20 [expr {$array + 0.5}] 6.0 shift_p gate_p [expr {$array + 1.5}] [expr {$array + 5.0}]
 cap Xbypass_n 20 [expr {$array + 23.0}] 6.0 shift_n gate_n [expr {$array + 43.5}] [expr {$array + 40.0}]
 
-# SHIFT AND Q SETTING
-mos Xsink_p sg13_lv_nmos 2 0.26 2 vsink vss gate_p 1.0
-mos Xsink_n sg13_lv_nmos 2 0.26 2 vsink vss gate_n
-mos Xsense_p sg13_lv_pmos 2 0.13 1 gate_p sense vdd 1.0
-mos Xpark_gate_p sg13_lv_pmos 1 0.13 1 en_loc gate_p vdd
-mos Xpark_gate_n sg13_lv_pmos 1 0.13 1 en_loc gate_n vdd
-mos Xsense_n sg13_lv_pmos 2 0.13 1 gate_n sense vdd
-mos Xinject_p sg13_lv_pmos 2.2 0.5 5 inject_gate shift_p vdd
-mos Xinject_n sg13_lv_pmos 2.2 0.5 5 inject_gate shift_n vdd
+# Q SETTING
 foreach side {p n} {
-    mos Xfixed_$side sg13_lv_pmos 0.75 0.13 1 enb top_$side shift_$side
+    set gap [expr {$side eq "p" ? 1.0 : 0}]
+    mos Xfixed_$side sg13_lv_pmos 0.75 0.13 1 enb top_$side shift_$side $gap
     mos Xshort_b_$side sg13_lv_pmos 0.375 0.13 1 q0 top_$side shift_$side
     mos Xshort_a_$side sg13_lv_pmos 0.75 0.13 1 q1 top_$side shift_$side
 }
@@ -434,7 +439,7 @@ mos Xtail sg13_lv_nmos 2 0.5 90 ib vss tail 1.0
 # CHANNEL
 # Track table, nearest the row first. The outputs and the Q nodes, which set the bandwidth,
 # keep an empty track on each side, and so do the two servo nodes that run the whole row.
-set order {outp - - outn - top_p - top_n - shift_p - shift_n - gate_p - gate_n - tail inp inn
+set order {top_p - top_n - outp - - outn - shift_p - shift_n - gate_p - gate_n - tail inp inn
     bias_p - vsink - sense inject_gate feed_gate error_a error_b error_m error_tail target
     target_foot en_loc enb q0 q1 ib vdd vss}
 set span [dict create]
