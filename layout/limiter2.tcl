@@ -63,8 +63,9 @@ proc place {name gap} {
 
 # MOS
 # Gate contacts face the channel. Contacts of even index take one net, odd the other; with
-# several fingers each set is joined by its own Metal3 strap across the diffusion.
-proc mos {name model w l nf gate even odd {gap 0}} {
+# several fingers each set is joined by its own Metal3 strap across the diffusion, which drops
+# at its first contact, or at its last for a net in far.
+proc mos {name model w l nf gate even odd {gap 0} {far {}}} {
     set supply [expr {[string match *pmos $model] ? "vdd" : "vss"}]
     set small [expr {$nf == 1 && $w < 0.58}]
     set options [list topc 0 botc 1 guard 1 conn_gates [expr {$nf > 1}] set_y_to_guard 0.35]
@@ -128,8 +129,9 @@ proc mos {name model w l nf gate even odd {gap 0}} {
             for {set x $first} {$x < $last + 0.01} {set x [expr {$x + 2 * $pitch}]} {
                 contact_via $x $y [expr {$y + ($parity ? -0.35 : 0.35)}]
             }
-            via via3 $first $y
-            drop $net metal4 $first $y
+            set x [expr {$net in $far ? $last : $first}]
+            via via3 $x $y
+            drop $net metal4 $x $y
         }
     }
 
@@ -415,8 +417,8 @@ foreach side {p n} {
     mos Xshort_b_$side sg13_lv_pmos 0.375 0.13 1 q0 top_$side shift_$side
     mos Xshort_a_$side sg13_lv_pmos 0.75 0.13 1 q1 top_$side shift_$side
 }
-mos Xseries_p sg13_lv_pmos 2 0.13 5 enb outp top_p
-mos Xseries_n sg13_lv_pmos 2 0.13 5 enb outn top_n
+mos Xseries_p sg13_lv_pmos 2 0.13 5 enb outp top_p 0 outp
+mos Xseries_n sg13_lv_pmos 2 0.13 5 enb outn top_n 0 outn
 
 # OUTPUTS
 mos Xerror_b1 sg13_lv_nmos 1 0.13 1 outp error_b error_tail 1.0
@@ -437,17 +439,15 @@ strip Xbleed sg13_lv_pmos 0.16 36 bias_p \
 mos Xtail sg13_lv_nmos 2 0.5 90 ib vss tail 1.0
 
 # CHANNEL
-# Track table, nearest the row first. The outputs and the Q nodes, which set the bandwidth,
-# keep an empty track on each side, and so do the two servo nodes that run the whole row.
-set order {top_p - top_n - outp - - outn - shift_p - shift_n - gate_p - gate_n - tail inp inn
-    bias_p - vsink - sense inject_gate feed_gate error_a error_b error_m error_tail target
-    target_foot en_loc enb q0 q1 ib vdd vss}
+# Track table, nearest the row first; nets joined by a slash share a track end to end. The Q
+# nodes and the outputs, which set the bandwidth, keep an empty track on each side, and so do
+# the two servo nodes that run the whole row.
+set order {top_p/outp - top_n/outn - shift_p - shift_n - gate_p - gate_n - tail inp inn bias_p -
+    vsink - sense inject_gate feed_gate error_a error_b error_m error_tail target target_foot
+    en_loc enb q0 q1 ib vdd vss}
 set span [dict create]
 foreach item $drops {
     lassign $item net layer x y
-    if {[lsearch -exact $order $net] < 0} {
-        error "no track for $net"
-    }
     if {[dict exists $span $net]} {
         lassign [dict get $span $net] low high
         dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
@@ -455,14 +455,26 @@ foreach item $drops {
         dict set span $net [list $x $x]
     }
 }
-foreach net $order index [lsearch -all $order *] {
-    if {$net eq "-"} {
-        continue
-    }
+foreach entry $order index [lsearch -all $order *] {
     set y [expr {$track_top - $index * $track_pitch}]
-    dict set track $net $y
-    lassign [dict get $span $net] low high
-    rect metal3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
+    set end -1e9
+    foreach net [split $entry /] {
+        if {$net eq "-"} {
+            continue
+        }
+        lassign [dict get $span $net] low high
+        if {$low < $end + 0.6} {
+            error "$net overlaps the net before it on its track"
+        }
+        set end $high
+        dict set track $net $y
+        rect metal3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
+    }
+}
+foreach net [dict keys $span] {
+    if {![dict exists $track $net]} {
+        error "no track for $net"
+    }
 }
 foreach item $drops {
     lassign $item net layer x y
