@@ -171,12 +171,12 @@ proc strip {name model l nf gates odd even {gap 0}} {
     lassign [label_point $name/D0] x0 ymid
     lassign [label_point $name/[expr {$shared ? "G" : "G0"}]] xg yg
 
+    # The common net drops at the far end, away from the drains' drops.
     if {$even eq $supply} {
         for {set k 0} {$k <= $nf} {incr k 2} {
             set x [expr {$x0 + $k * $pitch}]
             rect metal1 [expr {$x - 0.13}] $ymid [expr {$x + 0.13}] [expr {$top - 0.33}]
         }
-        set offset 0.65
     } else {
         rect metal3 [expr {$x0 - 0.15}] [expr {$ymid - 0.15}] [expr {$x0 + $nf * $pitch + 0.15}] [expr {$ymid + 0.15}]
         for {set k 0} {$k <= $nf} {incr k 2} {
@@ -185,10 +185,10 @@ proc strip {name model l nf gates odd even {gap 0}} {
         set x [expr {$x0 + $nf * $pitch}]
         via via3 $x $ymid
         drop $even metal4 $x $ymid
-        set offset 0.65
     }
 
-    foreach net [lsort -unique $odd] y [list [expr {$ymid - $offset}] [expr {$ymid + $offset}]] {
+    # The two drain straps as far apart as the diffusion allows
+    foreach net [lsort -unique $odd] y [list [expr {$ymid - 0.65}] [expr {$ymid + 0.65}]] {
         set units [lsearch -all -exact $odd $net]
         set first [expr {$x0 + (2 * [lindex $units 0] + 1) * $pitch}]
         set last [expr {$x0 + (2 * [lindex $units end] + 1) * $pitch}]
@@ -281,8 +281,8 @@ proc cap {name side x y top bottom tab strap} {
 }
 
 # DIVIDER
-# Ten bars in a snake, every junction at the top except the taps at the bottom. The servo
-# capacitors sit over it.
+# Ten bars in a snake from vdd to the switch, with the taps (vdd, target, foot) at the bottom.
+# The servo capacitors sit over it.
 set pitch 2.84
 set divider $cursor
 set x [expr {$cursor + 1.42}]
