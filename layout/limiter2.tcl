@@ -441,8 +441,9 @@ mos Xtail sg13_lv_nmos 2 0.5 90 ib vss tail 1.0
 # CHANNEL
 # Track table, nearest the row first; nets joined by a slash share a track end to end. The Q
 # nodes and the outputs, which set the bandwidth, keep an empty track on each side, and so do
-# the two servo nodes that run the whole row.
-set order {top_p/outp - shift_p - top_n/outn - shift_n - gate_p tail gate_n - inp inn bias_p -
+# the two servo nodes that run the whole row. The two sides of a node are kept apart, since
+# their coupling counts twice.
+set order {top_p/outp - shift_p - top_n/outn - shift_n - gate_p - tail inp inn - gate_n - - bias_p -
     vsink - sense inject_gate feed_gate error_a error_b error_m error_tail target target_foot
     en_loc enb q0 q1 ib vdd vss}
 set span [dict create]
