@@ -361,7 +361,6 @@ mos Xinject_n sg13_lv_pmos 2.2 0.5 5 inject_gate shift_n vdd
 set array [expr {$cursor + 1.0}]
 set x [expr {$array + 1.42}]
 dummy Xq_dummy_left 214 $x
-set columns {}
 foreach side {p n} {
     set level {}
     set clamp {}
