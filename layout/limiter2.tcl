@@ -88,8 +88,8 @@ proc mos {name model w l nf gate even odd {gap 0} {far {}}} {
     lassign [label_point $name/[expr {$nf > 1 ? "D0" : "D"}]] x0 ymid
     lassign [label_point $name/G] xg yg
 
-    # A width off the 10 nm grid comes out 5 nm wide, so the top edge is trimmed. Every new
-    # instance redraws the shared cell, so the trim is repeated each time.
+    # A width off the 10 nm grid comes out 5 nm wide, so the top edge is trimmed. The trimmed
+    # cell is renamed for its instance, so that no other generated cell of that name differs.
     if {abs(round($w * 100) - $w * 100) > 0.01} {
         set kind [expr {[string match *pmos $model] ? "p" : "n"}]
         select cell $name
@@ -103,6 +103,8 @@ proc mos {name model w l nf gate even odd {gap 0} {far {}}} {
         select top cell
         edit
         select clear
+        set cell [instance list celldef $name]
+        cellname rename $cell ${cell}_[string tolower $name]
     }
 
     set offset [expr {$w >= 2 && $l < 0.42 ? 0.55 : 0.3}]
