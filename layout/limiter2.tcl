@@ -1,0 +1,484 @@
+# Start from an empty cell: load would otherwise read the last run's limiter2.mag.
+file delete -force limiter2.mag
+units microns
+load limiter2 -force
+cellname delete (UNNAMED)
+box 0 0 0 0
+
+# DRAWING RULES
+# One row of devices, bottoms at y = 0, over a channel of horizontal Metal3 tracks. Every
+# terminal drops straight down to its own net's track: gates, taps and resistor heads on Metal2,
+# sources, drains and capacitor plates on Metal4. Sources on the supply go up to the tap ring
+# on Metal1 instead. The capacitors sit over the resistor arrays.
+set track_top -1.2
+set track_pitch 0.6
+set cursor 0.0
+set drops {}
+
+proc rect {layer x0 y0 x1 y1} {
+    box $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# Drain and source contacts of several fingers get no generator via: a via at the strap alone
+# keeps each contact's Metal2 short, so the drain sees less of the source beside it. Its pad
+# grows toward the middle of the diffusion, away from the gate strap.
+proc contact_via {x y toward} {
+    via via1 $x $y
+    rect metal2 [expr {$x - 0.15}] [expr {min($y - 0.15, $toward)}] [expr {$x + 0.15}] [expr {max($y + 0.15, $toward)}]
+    via via2 $x $y
+}
+
+proc drop {net layer x y} {
+    lappend ::drops [list $net $layer $x $y]
+}
+
+proc label_point {name} {
+    findlabel $name
+    lassign [box values] x y
+    return [list $x $y]
+}
+
+# A new instance must not land on an earlier copy of the same cell, so each is made away from
+# the row and then moved into place.
+set made 0
+proc fresh {} {
+    set y [expr {-100 - 10 * [incr ::made]}]
+    box -100 $y -100 $y
+}
+
+proc place {name gap} {
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    set x [expr {$::cursor + $gap}]
+    move to $x 0
+    set ::cursor [expr {$x + $x1 - $x0}]
+    select clear
+    return [list $x 0 [expr {$x + $x1 - $x0}] [expr {$y1 - $y0}]]
+}
+
+# MOS
+# Gate contacts face the channel. Contacts of even index take one net, odd the other; with
+# several fingers each set is joined by its own Metal3 strap across the diffusion, which drops
+# at its first contact, or at its last for a net in far.
+proc mos {name model w l nf gate even odd {gap 0} {far {}}} {
+    set supply [expr {[string match *pmos $model] ? "vdd" : "vss"}]
+    set small [expr {$nf == 1 && $w < 0.58}]
+    set options [list topc 0 botc 1 guard 1 conn_gates [expr {$nf > 1}] set_y_to_guard 0.35]
+    if {$small} {
+        lappend options viagate 0 set_y_to_guard 0.8
+    }
+    if {$nf > 1} {
+        lappend options viasrc 0 viadrn 0 diffcov 60
+    }
+    if {$even eq $supply} {
+        lappend options viadrn 0
+    }
+    if {$odd eq $supply} {
+        lappend options viasrc 0
+    }
+    fresh
+    magic::gencell sg13g2::$model $name w $w l $l nf $nf {*}$options
+    lassign [place $name $gap] left bottom right top
+    set pitch [expr {$l + 0.38}]
+    lassign [label_point $name/[expr {$nf > 1 ? "D0" : "D"}]] x0 ymid
+    lassign [label_point $name/G] xg yg
+
+    set offset [expr {$w >= 2 && $l < 0.42 ? 0.55 : 0.3}]
+    foreach parity {0 1} net [list $even $odd] {
+        set first [expr {$x0 + $parity * $pitch}]
+        set last [expr {$x0 + ($nf - ($nf - $parity) % 2) * $pitch}]
+        if {$net eq $supply} {
+            for {set x $first} {$x < $last + 0.01} {set x [expr {$x + 2 * $pitch}]} {
+                rect metal1 [expr {$x - 0.13}] $ymid [expr {$x + 0.13}] [expr {$top - 0.33}]
+            }
+        } elseif {$nf == 1} {
+            if {$w < 0.5} {
+                rect metal1 [expr {$first - 0.13}] [expr {$ymid - 0.08}] [expr {$first + 0.13}] [expr {$ymid + 0.32}]
+            }
+            rect metal2 [expr {$first - 0.15}] [expr {$ymid - 0.1}] [expr {$first + 0.15}] [expr {$ymid + 0.4}]
+            rect metal3 [expr {$first - 0.15}] [expr {$ymid - 0.1}] [expr {$first + 0.15}] [expr {$ymid + 0.4}]
+            via via2 $first [expr {$ymid + 0.15}]
+            via via3 $first [expr {$ymid + 0.15}]
+            drop $net metal4 $first [expr {$ymid + 0.15}]
+        } else {
+            set y [expr {$ymid + ($parity ? $offset : -$offset)}]
+            set reach [expr {$first == $last ? 0.25 : 0.15}]
+            rect metal3 [expr {$first - $reach}] [expr {$y - 0.15}] [expr {$last + $reach}] [expr {$y + 0.15}]
+            for {set x $first} {$x < $last + 0.01} {set x [expr {$x + 2 * $pitch}]} {
+                contact_via $x $y [expr {$y + ($parity ? -0.35 : 0.35)}]
+            }
+            set x [expr {$net in $far ? $last : $first}]
+            via via3 $x $y
+            drop $net metal4 $x $y
+        }
+    }
+
+    # Gate
+    # A narrow single device has no room for a gate via beside its drain and source, so the
+    # gate contact is carried down on Metal1 first.
+    if {$small} {
+        rect metal1 [expr {$xg - 0.13}] [expr {$yg - 0.5}] [expr {$xg + 0.13}] $yg
+        set yg [expr {$yg - 0.35}]
+        via via1 $xg $yg
+    }
+    drop $gate metal2 [expr {$x0 + $pitch / 2.0}] $yg
+
+    # Tap ring to its supply
+    set xr [expr {$left + 0.46}]
+    set yr [expr {$bottom + 0.46}]
+    via via1 $xr $yr
+    drop $supply metal2 $xr $yr
+}
+
+# INTERDIGITATED STRIP
+# Two devices share one diffusion in units of two fingers about an odd contact: odd lists the
+# drain net of each unit and gates its gate net (one net joins every gate). The even contacts
+# take the common net. Each drain net has its own Metal3 strap along the strip.
+proc strip {name model l nf gates odd even {gap 0}} {
+    set supply [expr {[string match *pmos $model] ? "vdd" : "vss"}]
+    set shared [expr {[llength $gates] == 1}]
+    set options [list topc 0 botc 1 guard 1 conn_gates $shared set_y_to_guard 0.35 viasrc 0 diffcov 60]
+    if {!$shared} {
+        lappend options viagate 0 set_y_to_guard 0.8
+    }
+    lappend options viadrn [expr {$even eq $supply ? 0 : 40}]
+    fresh
+    magic::gencell sg13g2::$model $name w 2 l $l nf $nf {*}$options
+    lassign [place $name $gap] left bottom right top
+    set pitch [expr {$l + 0.38}]
+    lassign [label_point $name/D0] x0 ymid
+    lassign [label_point $name/[expr {$shared ? "G" : "G0"}]] xg yg
+
+    # The common net drops at the far end, away from the drains' drops.
+    if {$even eq $supply} {
+        for {set k 0} {$k <= $nf} {incr k 2} {
+            set x [expr {$x0 + $k * $pitch}]
+            rect metal1 [expr {$x - 0.13}] $ymid [expr {$x + 0.13}] [expr {$top - 0.33}]
+        }
+    } else {
+        rect metal3 [expr {$x0 - 0.15}] [expr {$ymid - 0.15}] [expr {$x0 + $nf * $pitch + 0.15}] [expr {$ymid + 0.15}]
+        for {set k 0} {$k <= $nf} {incr k 2} {
+            via via2 [expr {$x0 + $k * $pitch}] $ymid
+        }
+        set x [expr {$x0 + $nf * $pitch}]
+        via via3 $x $ymid
+        drop $even metal4 $x $ymid
+    }
+
+    # The two drain straps as far apart as the diffusion allows
+    foreach net [lsort -unique $odd] y [list [expr {$ymid - 0.65}] [expr {$ymid + 0.65}]] {
+        set units [lsearch -all -exact $odd $net]
+        set first [expr {$x0 + (2 * [lindex $units 0] + 1) * $pitch}]
+        set last [expr {$x0 + (2 * [lindex $units end] + 1) * $pitch}]
+        rect metal3 [expr {$first - 0.15}] [expr {$y - 0.15}] [expr {$last + 0.15}] [expr {$y + 0.15}]
+        foreach unit $units {
+            contact_via [expr {$x0 + (2 * $unit + 1) * $pitch}] $y [expr {$y + ($y < $ymid ? 0.35 : -0.35)}]
+        }
+        via via3 $first $y
+        drop $net metal4 $first $y
+    }
+
+    if {$shared} {
+        drop $gates metal2 [expr {$x0 + $pitch / 2.0}] $yg
+    } else {
+        # The two gate contacts of a unit are joined on Metal1 below them, clear of the drain
+        # contact between them, and leave by the unit's own via.
+        foreach net $gates unit [lsearch -all $gates *] {
+            set x [expr {$x0 + (2 * $unit + 1) * $pitch}]
+            set y [expr {$yg - 0.4}]
+            foreach finger {-0.5 0.5} {
+                set xf [expr {$x + $finger * $pitch}]
+                rect metal1 [expr {$xf - 0.13}] $y [expr {$xf + 0.13}] $yg
+            }
+            rect metal1 [expr {$x - $pitch / 2.0 - 0.13}] [expr {$y - 0.13}] [expr {$x + $pitch / 2.0 + 0.13}] [expr {$y + 0.13}]
+            via via1 $x $y
+            drop $net metal2 $x $y
+        }
+    }
+
+    set xr [expr {$left + 0.46}]
+    set yr [expr {$bottom + 0.46}]
+    via via1 $xr $yr
+    drop $supply metal2 $xr $yr
+}
+
+# RSIL
+# A bar stands on its lower head at y0. Its heads carry Metal2 pads from the generator.
+proc bar {name l x y0} {
+    fresh
+    magic::gencell sg13g2::rsil $name w 0.5 l $l res_diff_spacing 0.63 end_spacing 0.63 bar 0
+    select cell $name
+    lassign [box values] x0 y0c x1 y1
+    move to [expr {$x - ($x1 - $x0) / 2.0}] $y0
+    select clear
+    return [list [label_point $name/R2] [label_point $name/R1]]
+}
+
+proc head_drop {net head} {
+    drop $net metal2 {*}$head
+}
+
+proc jumper {a b} {
+    lassign $a xa ya
+    lassign $b xb yb
+    rect metal2 [expr {min($xa, $xb) - 0.18}] [expr {min($ya, $yb) - 0.2}] \
+        [expr {max($xa, $xb) + 0.18}] [expr {max($ya, $yb) + 0.2}]
+}
+
+# Both heads of a dummy go to its own substrate ring, so the dummy is shorted.
+proc dummy {name l x} {
+    lassign [bar $name $l $x 0] low high
+    foreach head [list $low $high] {
+        lassign $head xh yh
+        rect metal1 [expr {$xh - 1.05}] [expr {$yh - 0.13}] $xh [expr {$yh + 0.13}]
+        rect metal2 [expr {$xh - 0.18}] [expr {$yh - 0.25}] [expr {$xh + 0.18}] [expr {$yh + 0.25}]
+    }
+}
+
+# CMIM
+# The plate's lower left corner goes to (x, y). The bottom plate (Metal5) leaves by a tab at
+# tab, the top plate by a TopMetal1 strap at strap to a via stack; both end on Metal4 under the
+# plate's edge.
+proc cap {name side x y top bottom tab strap} {
+    fresh
+    magic::gencell sg13g2::cap_cmim $name w $side l $side
+    select cell $name
+    move to $x $y
+    select clear
+    set middle [expr {$y + ($side + 1.2) / 2.0}]
+
+    rect metal5 [expr {$tab - 0.5}] 1.0 [expr {$tab + 0.5}] [expr {$y + 0.5}]
+    via via4 $tab 1.5
+    drop $bottom metal4 $tab 1.5
+
+    rect metal6 [expr {$strap - 1.0}] 1.5 [expr {$strap + 1.0}] $middle
+    rect metal5 [expr {$strap - 0.6}] 1.9 [expr {$strap + 0.6}] 3.1
+    rect via5 [expr {$strap - 0.5}] 2.0 [expr {$strap + 0.5}] 3.0
+    via via4 $strap 2.5
+    drop $top metal4 $strap 2.5
+}
+
+# DIVIDER
+# Ten bars in a snake from vdd to the switch, with the taps (vdd, target, foot) at the bottom.
+# The servo capacitors sit over it.
+set pitch 2.84
+set divider $cursor
+set x [expr {$cursor + 1.42}]
+dummy Xtarget_dummy_left 167 $x
+set heads {}
+foreach {name l} {Xtarget_top1 178 Xtarget_top2 178 Xtarget_bottom1 167 Xtarget_bottom2 167
+    Xtarget_bottom3 167 Xtarget_bottom4 167 Xtarget_bottom5 167 Xtarget_bottom6 167
+    Xtarget_bottom7 167 Xtarget_bottom8 167} {
+    set x [expr {$x + $pitch}]
+    lappend heads [bar $name $l $x 0]
+}
+set x [expr {$x + $pitch}]
+dummy Xtarget_dummy_right 167 $x
+set cursor [expr {$x + 1.42}]
+head_drop vdd [lindex $heads 0 0]
+foreach {a b} {0 1 2 3 4 5 6 7 8 9} {
+    jumper [lindex $heads $a 1] [lindex $heads $b 1]
+}
+foreach {a b} {1 2 3 4 5 6 7 8} {
+    jumper [lindex $heads $a 0] [lindex $heads $b 0]
+}
+head_drop target [lindex $heads 1 0]
+head_drop target_foot [lindex $heads 9 0]
+
+cap Xerror_cap 10 [expr {$divider + 0.5}] 6.0 bias_p vss [expr {$divider + 1.5}] [expr {$divider + 5.0}]
+cap Xsink_cap 19 [expr {$divider + 13.0}] 6.0 vsink vss [expr {$divider + 14.0}] [expr {$divider + 17.5}]
+
+# DROP SERVO, SHIFT SERVO AND POWER-DOWN
+mos Xtarget_switch sg13_lv_nmos 2 0.13 1 en_loc target_foot vss 1.0
+mos Xenable_n sg13_lv_nmos 0.5 0.13 1 enb en_loc vss
+mos Xerror_tail sg13_lv_nmos 2 0.5 1 ib error_tail vss
+mos Xerror_a1 sg13_lv_nmos 1 0.13 1 target error_a error_tail
+mos Xerror_a2 sg13_lv_nmos 1 0.13 1 target error_a error_tail
+mos Xerror_mirror sg13_lv_nmos 1 0.5 1 error_m error_m vss
+mos Xerror_down sg13_lv_nmos 1 0.5 1 error_m bias_p vss
+mos Xpark_error_m sg13_lv_nmos 1 0.13 1 enb error_m vss
+mos Xreference sg13_lv_nmos 2 0.5 1 ib ib vss
+mos Xfeed_ref sg13_lv_nmos 2 0.5 1 ib feed_gate vss
+mos Xsense_diode sg13_lv_nmos 1 0.5 1 sense sense vss
+mos Xsteer sg13_lv_nmos 1 0.5 1 sense vsink vss
+mos Xsink_master sg13_lv_nmos 0.5 0.26 1 vsink vsink vss
+mos Xinject_copy sg13_lv_nmos 0.5 0.26 1 vsink inject_gate vss
+mos Xpark_sense sg13_lv_nmos 1 0.13 1 enb sense vss
+mos Xpark_vsink sg13_lv_nmos 1 0.13 1 enb vsink vss
+
+mos Xenable_p sg13_lv_pmos 1 0.13 1 enb en_loc vdd 1.0
+mos Xerror_load_a sg13_lv_pmos 2 0.5 1 error_a error_a vdd
+mos Xerror_load_b sg13_lv_pmos 2 0.5 1 error_b error_b vdd
+mos Xerror_up sg13_lv_pmos 2 0.5 1 error_b bias_p vdd
+mos Xerror_turn sg13_lv_pmos 2 0.5 1 error_a error_m vdd
+mos Xpark_bias_p sg13_lv_pmos 1 0.13 1 en_loc bias_p vdd
+mos Xpark_error_a sg13_lv_pmos 1 0.13 1 en_loc error_a vdd
+mos Xpark_error_b sg13_lv_pmos 1 0.13 1 en_loc error_b vdd
+mos Xpark_feed_gate sg13_lv_pmos 1 0.13 1 en_loc feed_gate vdd
+mos Xpark_inject_gate sg13_lv_pmos 1 0.13 1 en_loc inject_gate vdd
+mos Xfeed_master sg13_lv_pmos 2 0.5 1 feed_gate feed_gate vdd
+mos Xfeed sg13_lv_pmos 1.75 0.5 2 feed_gate vdd vsink
+mos Xinject_master sg13_lv_pmos 1 0.5 1 inject_gate inject_gate vdd
+
+# LOAD GATES AND SHIFT
+mos Xsink_p sg13_lv_nmos 2 0.26 2 vsink vss gate_p 1.0
+mos Xsink_n sg13_lv_nmos 2 0.26 2 vsink vss gate_n
+mos Xsense_p sg13_lv_pmos 2 0.13 1 gate_p sense vdd 1.0
+mos Xpark_gate_p sg13_lv_pmos 1 0.13 1 en_loc gate_p vdd
+mos Xpark_gate_n sg13_lv_pmos 1 0.13 1 en_loc gate_n vdd
+mos Xsense_n sg13_lv_pmos 2 0.13 1 gate_n sense vdd
+mos Xinject_p sg13_lv_pmos 2.2 0.5 5 inject_gate shift_p vdd
+mos Xinject_n sg13_lv_pmos 2.2 0.5 5 inject_gate shift_n vdd
+
+# Q ARRAY
+# Each side's level bars and clamp bars, the n side mirroring the p side, between two dummies.
+# Each string snakes from the bottom, the clamp strings from the centre, where the Q setting
+# devices are nearest. A level string ends on its load gate at the bottom and on
+# the shift node at the top, where a via stack takes it up to a TopMetal1 line down into the
+# bypass capacitor's top plate; the capacitors sit over the array.
+set array [expr {$cursor + 1.0}]
+set x [expr {$array + 1.42}]
+dummy Xq_dummy_left 214 $x
+foreach side {p n} {
+    set level {}
+    set clamp {}
+    foreach kind [expr {$side eq "p" ? {level clamp} : {clamp level}}] {
+        if {$kind eq "level"} {
+            foreach index [expr {$side eq "p" ? {3 2 1} : {1 2 3}}] {
+                set x [expr {$x + $pitch}]
+                lappend level [bar Xlevel${index}_$side 71 $x 0]
+            }
+        } else {
+            foreach index [expr {$side eq "p" ? {4 3 2 1} : {1 2 3 4}}] {
+                set x [expr {$x + $pitch}]
+                lappend clamp [bar Xclamp${index}_$side 214 $x 0]
+            }
+        }
+    }
+    if {$side eq "p"} {
+        set clamp [lreverse $clamp]
+    } else {
+        set level [lreverse $level]
+    }
+    head_drop gate_$side [lindex $level 0 0]
+    jumper [lindex $level 0 1] [lindex $level 1 1]
+    jumper [lindex $level 1 0] [lindex $level 2 0]
+    lassign [lindex $level 2 1] xh yh
+    rect metal2 [expr {$xh - 0.2}] [expr {$yh - 0.2}] [expr {$xh + 0.2}] [expr {$yh + 0.2}]
+    rect metal3 [expr {$xh - 0.2}] [expr {$yh - 0.2}] [expr {$xh + 0.2}] [expr {$yh + 0.2}]
+    rect metal4 [expr {$xh - 0.2}] [expr {$yh - 0.2}] [expr {$xh + 0.2}] [expr {$yh + 0.2}]
+    via via2 $xh $yh
+    via via3 $xh $yh
+    via via4 $xh $yh
+    rect metal5 [expr {$xh - 0.6}] [expr {$yh - 0.6}] [expr {$xh + 0.6}] [expr {$yh + 0.6}]
+    rect via5 [expr {$xh - 0.5}] [expr {$yh - 0.5}] [expr {$xh + 0.5}] [expr {$yh + 0.5}]
+    rect metal6 [expr {$xh - 1.0}] 25.0 [expr {$xh + 1.0}] [expr {$yh + 1.0}]
+
+    head_drop top_$side [lindex $clamp 0 0]
+    jumper [lindex $clamp 0 1] [lindex $clamp 1 1]
+    jumper [lindex $clamp 1 0] [lindex $clamp 2 0]
+    jumper [lindex $clamp 2 1] [lindex $clamp 3 1]
+    head_drop shift_$side [lindex $clamp 3 0]
+}
+set x [expr {$x + $pitch}]
+dummy Xq_dummy_right 214 $x
+set cursor [expr {$x + 1.42}]
+
+cap Xbypass_p 20 [expr {$array + 0.5}] 6.0 shift_p gate_p [expr {$array + 1.5}] [expr {$array + 5.0}]
+cap Xbypass_n 20 [expr {$array + 23.0}] 6.0 shift_n gate_n [expr {$array + 43.5}] [expr {$array + 40.0}]
+
+# Q SETTING
+foreach side {p n} {
+    set gap [expr {$side eq "p" ? 1.0 : 0}]
+    mos Xfixed_$side sg13_lv_pmos 0.75 0.13 1 enb top_$side shift_$side $gap
+    mos Xshort_b_$side sg13_lv_pmos 0.38 0.13 1 q0 top_$side shift_$side
+    mos Xshort_a_$side sg13_lv_pmos 0.75 0.13 1 q1 top_$side shift_$side
+}
+mos Xseries_p sg13_lv_pmos 2 0.13 5 enb outp top_p 0 outp
+mos Xseries_n sg13_lv_pmos 2 0.13 5 enb outn top_n 0 outn
+
+# OUTPUTS
+mos Xerror_b1 sg13_lv_nmos 1 0.13 1 outp error_b error_tail 1.0
+mos Xerror_b2 sg13_lv_nmos 1 0.13 1 outn error_b error_tail
+mos Xpark_outp sg13_lv_nmos 1 0.13 1 enb outp vss
+mos Xpark_outn sg13_lv_nmos 1 0.13 1 enb outn vss
+
+# Input pair, ABBA twice, on one diffusion with the tail between the units
+strip Xin sg13_lv_nmos 0.13 16 {inp inn inn inp inp inn inn inp} \
+    {outn outp outp outn outn outp outp outn} tail
+
+# Loads and bleeds, each strip interleaving both sides
+strip Xload sg13_lv_pmos 0.13 12 {gate_p gate_n gate_n gate_p gate_p gate_n} \
+    {outp outn outn outp outp outn} vdd 1.0
+strip Xbleed sg13_lv_pmos 0.16 36 bias_p \
+    {outp outn outn outp outp outn outn outp outp outn outn outp outp outn outn outp outp outn} vdd
+
+mos Xtail sg13_lv_nmos 2 0.5 90 ib vss tail 1.0
+
+# CHANNEL
+# Track table, nearest the row first; nets joined by a slash share a track end to end. The Q
+# nodes and the outputs, which set the bandwidth, keep an empty track on each side, and so do
+# the two servo nodes that run the whole row. The two sides of a node are kept apart, since
+# their coupling counts twice.
+set order {top_p/outp - shift_p - top_n/outn - shift_n - gate_p - tail inp inn - gate_n - - bias_p -
+    vsink - sense inject_gate feed_gate error_a error_b error_m error_tail target target_foot
+    en_loc enb q0 q1 ib vdd vss}
+set span [dict create]
+foreach item $drops {
+    lassign $item net layer x y
+    if {[dict exists $span $net]} {
+        lassign [dict get $span $net] low high
+        dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set span $net [list $x $x]
+    }
+}
+foreach entry $order index [lsearch -all $order *] {
+    set y [expr {$track_top - $index * $track_pitch}]
+    set end -1e9
+    foreach net [split $entry /] {
+        if {$net eq "-"} {
+            continue
+        }
+        lassign [dict get $span $net] low high
+        if {$low < $end + 0.6} {
+            error "$net overlaps the net before it on its track"
+        }
+        set end $high
+        dict set track $net $y
+        rect metal3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
+    }
+}
+foreach net [dict keys $span] {
+    if {![dict exists $track $net]} {
+        error "no track for $net"
+    }
+}
+foreach item $drops {
+    lassign $item net layer x y
+    set yt [dict get $track $net]
+    rect $layer [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] $y
+    via [expr {$layer eq "metal2" ? "via2" : "via3"}] $x $yt
+}
+
+# PORTS
+set number 0
+foreach net {vdd vss inp inn outp outn ib q1 q0 enb} {
+    set y [dict get $track $net]
+    set x [lindex [dict get $span $net] 0]
+    box [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    label $net c metal3
+    select area label
+    port make [incr number]
+    select clear
+}
+
+select top cell
+writeall force
+gds write limiter2.gds
+quit -noprompt
