@@ -49,6 +49,10 @@ eprobe_gate_n probe_gate_n 0 xdut.gate_n 0 1
 eprobe_out_n probe_out_n 0 outn 0 1
 xprobe_n probe_out_n probe_gate_n aux aux sg13_lv_pmos w=12u l=0.13u ng=6 as=3.6p ad=3.6p ps=27.6u pd=27.6u
 
+* A unit of the tail (2 um, L = 0.5 um) at the tail's gate and drain voltage
+eprobe_tail probe_tail 0 xdut.tail 0 1
+xprobe_tail probe_tail ib_lim2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
 .save v(vdd) v(outp) v(outn) v(inp) v(inn) i(vdd)
 
 .control
@@ -56,6 +60,7 @@ setplot const
 let drop_max = 0
 let drop_min = 10
 let sat_min = 10
+let tail_min = 10
 let idd_ma = 0
 let peak_first = 0
 let peak_last = 0
@@ -83,6 +88,8 @@ foreach setting 0 1 2 3
   let margin_p = @n.xprobe_p.nsg13_lv_pmos[vds] - @n.xprobe_p.nsg13_lv_pmos[vdss]
   let margin_n = @n.xprobe_n.nsg13_lv_pmos[vds] - @n.xprobe_n.nsg13_lv_pmos[vdss]
   let const.sat_min = min(const.sat_min, min(margin_p, margin_n))
+  let margin_tail = @n.xprobe_tail.nsg13_lv_nmos[vds] - @n.xprobe_tail.nsg13_lv_nmos[vdss]
+  let const.tail_min = min(const.tail_min, margin_tail)
 
   * SMALL SIGNAL
   ac dec 40 1e6 40e9
@@ -111,6 +118,8 @@ let idd_ma = const.idd_ma
 echo "lim2_drop_mv = $&drop_max_mv"
 echo "lim2_drop_min_mv = $&drop_min_mv"
 echo "lim2_sat_mv = $&sat_mv"
+let tail_mv = const.tail_min * 1e3
+echo "lim2_tail_sat_mv = $&tail_mv"
 echo "lim2_idd_ma = $&idd_ma"
 
 * Q RANGE

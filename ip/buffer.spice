@@ -6,7 +6,7 @@ XMip en_loc enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u p
 
 * VGS OVER RSIL
 * The tail copies Vgs(XMgs) over XRgs. It does not follow vdd, and it rises where rsil is low by about
-* as much as the loads fall, so the gain holds within a few percent over supply, process and rsil.
+* as much as the loads fall, so the gain holds within about 8% over supply, process and rsil.
 * XMp4 gives 1.75 units, XMsense takes 1.25 and XMgs the half left. Every node is a diode or XRgs and
 * the loop gain stays under 0.8, so it needs no compensation. XMkick keeps the loop out of its off state.
 XMkick sense enb vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; a few uA

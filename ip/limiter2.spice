@@ -3,7 +3,7 @@
 * INPUT PAIR
 Xin_p outn inp tail vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.8p ad=4.8p ps=36.8u pd=36.8u ; 56 uA/um keeps limiter1's output light
 Xin_n outp inn tail vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.8p ad=4.8p ps=36.8u pd=36.8u
-Xtail tail ib vss vss sg13_lv_nmos w=180u l=0.5u ng=90 as=54p ad=54p ps=414u pd=414u ; 1.8 mA at the nominal 20 uA reference, for bandwidth into the buffer
+Xtail tail ib vss vss sg13_lv_nmos w=180u l=0.5u ng=90 as=54p ad=54p ps=414u pd=414u ; 90 units, 1.6 mA at tt, where its drain sits 0.23 V below its gate
 
 * LOAD P
 * The string from the output to the shift node carries no DC current. Its elements are PMOS in

@@ -5,9 +5,9 @@ XMg vtia iin vss vss sg13_lv_nmos w=24u l=0.13u ng=12 as=7.2p ad=7.2p ps=48.6u p
 XMl vtia pg vdd vdd sg13_lv_pmos w=64u l=0.3u ng=32 as=19.2p ad=19.2p ps=128.6u pd=128.6u ; 16 x the diode, 1.5 mA
 
 * FEEDBACK
-* The capacitor at the midpoint of Rf puts a zero in 1/beta near 4 GHz, which lifts the closed-loop
-* response where the output pole cuts it. A 5 x 5 um one rings past 10% at Q setting 3 at the 1.32 V
-* crossings (ss_high_cold, ff_wcs_cold).
+* The capacitor at the midpoint of Rf puts a zero in 1/beta near 37 GHz and adds 2 to 3% of
+* bandwidth. A 5 x 5 um one rings past 10% at Q setting 3 at the 1.32 V crossings (ss_high_cold,
+* ff_wcs_cold).
 XRfa vtia mid vss rsil w=0.5u l=103.5u b=0 ; half of Rf, 2.9 kOhm in all
 XRfb mid iin vss rsil w=0.5u l=103.5u b=0 ; matches XRfa
 XCmid mid vss cap_cmim w=2u l=2u ; 6 fF

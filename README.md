@@ -13,19 +13,36 @@ hand-written ngspice subcircuit on the kit's sg13_lv MOS, rsil and cap_cmim.
   iin -----+--[ tia ]-- vtia --+--[ limiter1 ]==[ limiter2 ]==[ buffer ]==+==> outp, outn
                                |        ^ vref                            |    (100 fF each)
                                +--------+--[ offset_loop ]<===============+
-  en -----> [ bias ] --> a reference current to each block, enb to tia and offset_loop
+  en -----> [ bias ] --> a reference current to tia, limiter1, limiter2 and offset_loop,
+                         and enb to every block
   q1 q0 --> limiter1, limiter2 (Q setting)
 ```
 
-The TIA is a shunt-feedback stage with an NMOS common-source core and a 3.5 kOhm rsil feedback
-resistor. The two limiting stages have PMOS gyrator-C active-inductor loads, each driven by an
-NMOS follower through a switched rsil string (the Q setting) and helped by a PMOS bleed. limiter1
-is pseudo-differential with grounded sources, a third of the TIA's gain device, so its current
-follows the TIA by current density. The offset loop senses the buffer outputs through an rsil and
+The TIA is a shunt-feedback stage with an NMOS common-source core and a 2.9 kOhm rsil feedback
+resistor, split in two with a small cap_cmim at its midpoint that lifts the closed-loop response
+near its edge. The two limiting stages have PMOS active-inductor loads. A shift servo sets each
+load's gate below its output from a sensed copy of the load's Vsg, so the load stays saturated,
+and the Q setting is a string of triode PMOS units that carries no DC current. A drop servo drives
+the PMOS bleeds so that the mean output sits 0.21 of vdd below vdd. limiter1 is pseudo-differential
+with grounded sources at the TIA's current density, and limiter2 has a 1.8 mA tail. The CML buffer
+takes its tail from a Vgs over an rsil with a replica of the pair's source, so its gain rises where
+rsil is low and holds over supply. The offset loop senses the buffer outputs through an rsil and
 cap_cmim low-pass and integrates their difference onto vref, limiter1's reference gate. On enable
-it presets vref to vtia, runs a timed fast phase at about 3.4 times its Gm (four is the
-target), and then settles at its normal time constant. The bias block is a self-biased core with
-a start-up branch and power-down.
+it presets vref to vtia, runs a timed fast phase at a raised Gm, and then settles at its normal
+time constant. The bias block is a self-biased core with a start-up branch and power-down. In
+power-down every block parks its wide devices' inputs, so the stacks under them are off.
+
+limiter1 and limiter2 are drawn in Magic from Tcl scripts in `layout/` (common-centroid input pair,
+interdigitated loads and bleeds, the Q strings of both sides in one array with end dummies, tap
+rings), and every receiver bench runs on their extracted netlists (capacitance only). The other
+blocks are simulated from their schematics with junction areas and estimated wire loads.
+
+| Drawn cell | Size | Area |
+|---|---|---|
+| limiter1 | 221.5 x 266.6 um | 59,067 um2 |
+| limiter2 | 348.4 x 239.7 um | 83,517 um2 |
+
+![limiter1](doc/limiter1_layout.png)
 
 ## Pins
 
@@ -76,30 +93,36 @@ Rows that are not met yet, and parts not built yet, are listed with their figure
 
 ## Running it
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT` (OSDI models built), Tcl
-8.6, GNU make and `signoff`, the sign-off command that runs and judges every bench. `.ci/run`
-installs the Debian packages that are missing and stops if ngspice, signoff or the kit is absent.
+The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT` (OSDI models built), Magic
+8.3 with the kit's magicrc, Tcl 8.6, GNU make and `signoff`, the sign-off command that runs and
+judges every bench, DRC, LVS and extraction. `.ci/run` installs the Debian packages that are
+missing and stops if ngspice, Magic, signoff or the kit is absent.
 
 The receiver at tt, printing its eye and wake-up time:
 
     make burst
 
-The tests that CI runs (the measurement scripts' tests, then `signoff run` on every configuration
-in `signoff/`, then the pending list):
+The tests that CI runs (the measurement scripts' tests, the layouts built from their scripts into
+`build/layout`, `signoff run` on `signoff/limiters.toml` and `signoff/hemrx.toml`, then the pending
+list):
 
     make test
 
-`signoff`'s last line is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list. `make corners` runs the ac bench at the five corners
-and `make plots` redraws the plots in `doc/`, both outside CI.
+`signoff` is a tool that this project needs, and its last line is its verdict. Only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Outside CI, `make corners` runs the ac bench at the five corners, `make crossings` runs each block's
+bench at the eight crossing corners (doc/corners.rst), `make plots` redraws the plots in `doc/`, and
+`make layout_plots` draws each layout as a PNG (it needs gnuplot).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | ip/ | one subcircuit a file, and the top cell hemrx.spice that wires them |
-| bench/ | ngspice decks, one per receiver bench and one per block |
-| scripts/ | PRBS7 source generator, burst eye measurement, plots |
-| signoff/ | configuration, the locked specification table, the pending list |
+| layout/ | Magic Tcl scripts for limiter1 and limiter2 |
+| bench/ | ngspice decks, one per receiver bench and one per block, and the crossing configuration |
+| scripts/ | PRBS7 source generator, burst eye measurement, plots, layout pictures |
+| signoff/ | configurations, the locked specification tables, the pending list |
 | tests/ | script tests, their cases, and the planted faults |
-| doc/ | design review, design notes, plots |
+| doc/ | design review, design notes, crossing corners, plots |
