@@ -5,7 +5,7 @@ limiter2 block bench
 .include ../ip/buffer.spice
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
-.param q1level=1 q0level=0 enlevel=1 tialevel=1
+.param q1level=1 q0level=0 enlevel=1 tialevel=1 held=0 kick=0
 vq1 q1 0 {q1level*vdd}
 vq0 q0 0 {q0level*vdd}
 
@@ -21,9 +21,10 @@ itia aux vtia {tialevel*1.5m}
 xtia vtia vtia 0 0 sg13_lv_nmos w=24u l=0.13u ng=12 as=7.2p ad=7.2p ps=48.6u pd=48.6u
 
 * DIFFERENTIAL DRIVE
-vsignal_p drive_p vtia dc 0 ac 0.5
-vsignal_n drive_n vtia dc 0 ac -0.5
-rsource_p drive_p source_p 200 ; TIA output
+vsignal_p drive_p vtia dc {held/2} ac 0.5
+vsignal_n drive_n vtia dc {-held/2} ac -0.5
+vkick kick_p drive_p pulse(0 {kick} 50n 0.1n 0.1n 1n 1)
+rsource_p kick_p source_p 200 ; TIA output
 rsource_n drive_n source_n 200 ; offset loop output
 
 * PREVIOUS STAGE
@@ -126,6 +127,22 @@ echo "lim2_idd_ma = $&idd_ma"
 * Peaking at setting 3 less that at setting 0, so a Q control that runs backwards reads negative.
 let q_range_db = const.peak_last - const.peak_first
 echo "lim2_q_range_db = $&q_range_db"
+
+* HELD OFFSET
+* limiter1's input is held 0.15 V off, so limiter2 stays switched, and a 2 mV kick at 50 ns
+* starts any limit cycle of the drop servo. The outputs must be still 250 ns later.
+alterparam held = 0.15
+alterparam kick = 2m
+alterparam q1level = 1
+alterparam q0level = 0
+reset
+tran 0.2n 400n
+meas tran held_high max v(outp) from=300n to=400n
+meas tran held_low min v(outp) from=300n to=400n
+let held_pp_mv = (held_high - held_low) * 1e3
+echo "lim2_held_pp_mv = $&held_pp_mv"
+alterparam held = 0
+alterparam kick = 0
 
 * POWER-DOWN
 alterparam enlevel = 0

@@ -3,7 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers with no part in it, who had the requirements
 and the plan only. They worked concrete cases by hand and reported faults that they could show. A
-second reading of the revised plan added the last two cases. The table keeps each case, the fix and
+second reading of the revised plan added the cases S1 and S2. A device-level reading of the
+netlists, runs at the crossing corners and scratch studies gave R8 to R20. The rework of the
+limiters, the buffer and the TIA was then read by a reviewer with no part in it, who had the
+specification and the change only and worked cases A1 to A8 on scratch decks. The second cut of the
+offset loop was read the same way (cases L1 and on). The table keeps each case, the fix and
 the run that covers it. Where a run is not built yet, the case is on the pending list.
 
 .. list-table::
@@ -160,3 +164,58 @@ the run that covers it. Where a run is not built yet, the case is on the pending
        crossings), its tail set from a local rsil reference so that its gain rises where rsil is
        low, and the TIA has a capacitor at the midpoint of Rf.
      - limiter and buffer benches, ac bench at every corner, crossing run 1.
+   * - A1
+     - limiter2's tail leaves saturation at 1.08 V with slow NMOS (-33 mV at ss_cold, -79 mV at ss
+       with bcs passives, 0 C), so it carries 1.07 to 1.38 mA against the 1.40 mA its mirror
+       ratio gives, and its conductance is 2 to 6 times that at tt. The pair's Vgs at 56 uA/um
+       (0.72 to 0.75 V) leaves too little of limiter1's output common mode for the tail. A 32 um
+       pair is not enough and costs bandwidth.
+     - high
+     - Not mended. The tail needs its own headroom (a replica of the pair's source setting its
+       reference, as in the buffer), which changes limiter2's drawn circuit.
+     - limiter2 bench (project row limiter2_tail_saturation, at least 30 mV, pending).
+   * - A2
+     - The chain misses 1.0 GHz at ss with wcs passives at 100 C even on the schematic, where
+       limiter1 (1.45 GHz) and the TIA (1.55 GHz, Rf near 4.06 kOhm) are slowest and the limiters
+       show almost no peaking.
+     - high
+     - Not mended. Row bandwidth stays pending with its figures.
+     - ac bench at every corner on the extracted limiters (rows bandwidth and bandwidth_stretch).
+   * - A3
+     - Held fully switched by a static input offset of 0.12 to 0.2 V, limiter2's drop servo breaks
+       into an 80 MHz limit cycle at ss, 1.32 V, 0 C, because its weak-inversion error pair follows
+       only the high output. With the offset loop working, the input offset stays within about
+       45 mV, where the servo is well damped.
+     - medium
+     - Not mended. A true mean of the outputs (an rsil average) would fix it.
+     - limiter2 bench, held at a 0.15 V offset with a 2 mV kick (project row limiter2_held_still,
+       at most 5 mV peak-to-peak, pending: 21 mV at tt, none at ss_cold).
+   * - A4
+     - The loads' saturation margin is 13 to 19 mV at ff, 1.08 V, 100 C, and loads enter triode in
+       6 to 8 of 40 mismatch samples there, though the eye still passes.
+     - low
+     - Not mended. The same corner is the crossing miss on the pending list.
+     - crossing run 1 (limiter benches), pending list.
+   * - A5
+     - The TIA's midpoint capacitor puts its zero near 37 GHz, not 4 GHz, and moves the chain's
+       bandwidth by 2 to 3%.
+     - low
+     - The comment now says so. A 2.5 x 2.5 um capacitor was tried (design notes).
+     - tia bench.
+   * - A6
+     - The buffer's replica pair is in deep triode at fast and hot corners, 125 mV from the tail
+       node, and the gain spreads by about 8%, not a few percent.
+     - low
+     - Comment corrected. The tail stays saturated there.
+     - buffer bench in crossing run 1 (gain 1.71 to 2.19).
+   * - A7
+     - The injector runs in triode and does not match the sinks, so 2.5 to 11 uA flows through the Q
+       string and moves the triode units' resistance with the corner.
+     - low
+     - Not mended. The Q range is pending in any case.
+     - limiter benches (Q range at every corner).
+   * - A8
+     - The TIA's load PMOS is in triode at ss with bcs passives, 1.08 V, 0 C.
+     - low
+     - Not mended. The TIA keeps 1.84 GHz and 65 degrees there.
+     - tia bench in crossing run 1.

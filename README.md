@@ -24,7 +24,7 @@ near its edge. The two limiting stages have PMOS active-inductor loads. A shift 
 load's gate below its output from a sensed copy of the load's Vsg, so the load stays saturated,
 and the Q setting is a string of triode PMOS units that carries no DC current. A drop servo drives
 the PMOS bleeds so that the mean output sits 0.21 of vdd below vdd. limiter1 is pseudo-differential
-with grounded sources at the TIA's current density, and limiter2 has a 1.8 mA tail. The CML buffer
+with grounded sources at the TIA's current density, and limiter2 has a tail of 1.6 mA at tt. The CML buffer
 takes its tail from a Vgs over an rsil with a replica of the pair's source, so its gain rises where
 rsil is low and holds over supply. The offset loop senses the buffer outputs through an rsil and
 cap_cmim low-pass and integrates their difference onto vref, limiter1's reference gate. On enable
