@@ -208,19 +208,16 @@ proc strip {name model l nf gates odd even {gap 0}} {
 }
 
 # RSIL
-# A bar stands on its lower head at y0. Its heads carry Metal2 pads from the generator.
-proc bar {name l x y0} {
+# A bar hangs from its top edge at top, so every bar of a band has its upper head at one
+# height, facing the channel. Its heads carry Metal2 pads from the generator.
+proc bar {name l x top} {
     fresh
     magic::gencell sg13g2::rsil $name w 0.5 l $l res_diff_spacing 0.63 end_spacing 0.63 bar 0
     select cell $name
-    lassign [box values] x0 y0c x1 y1
-    move to [expr {$x - ($x1 - $x0) / 2.0}] $y0
+    lassign [box values] x0 y0 x1 y1
+    move to [expr {$x - ($x1 - $x0) / 2.0}] [expr {$top - ($y1 - $y0)}]
     select clear
     return [list [label_point $name/R2] [label_point $name/R1]]
-}
-
-proc head_drop {net head} {
-    drop $net metal2 {*}$head
 }
 
 proc jumper {a b} {
@@ -231,8 +228,8 @@ proc jumper {a b} {
 }
 
 # Both heads of a dummy go to its own substrate ring, so the dummy is shorted.
-proc dummy {name l x} {
-    lassign [bar $name $l $x 0] low high
+proc dummy {name l x top} {
+    lassign [bar $name $l $x $top] low high
     foreach head [list $low $high] {
         lassign $head xh yh
         rect metal1 [expr {$xh - 1.05}] [expr {$yh - 0.13}] $xh [expr {$yh + 0.13}]
@@ -240,58 +237,65 @@ proc dummy {name l x} {
     }
 }
 
+# Lengths on the 5 nm grid that add up to the whole string exactly
+proc pieces {length count} {
+    set units [expr {round($length / 0.005)}]
+    set base [expr {$units / $count}]
+    set extra [expr {$units % $count}]
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend result [format %.3f [expr {($base + ($i < $extra)) * 0.005}]]
+    }
+    return $result
+}
+
+# Folded string: bars side by side from slot first in direction step, joined at alternate ends
+# on Metal2. An even count starts and ends on upper heads. Returns both free heads.
+proc fold {prefix length count first step} {
+    set heads {}
+    set index 0
+    foreach l [pieces $length $count] {
+        set x [expr {$::band_x + ($first + $step * $index + 0.5) * $::pitch}]
+        lappend heads [bar ${prefix}_[incr index] $l $x $::band_top]
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set end [expr {$i % 2 ? 0 : 1}]
+        jumper [lindex $heads [expr {$i - 1}] $end] [lindex $heads $i $end]
+    }
+    return [list [lindex $heads 0 1] [lindex $heads end [expr {$count % 2 ? 0 : 1}]]]
+}
+
+# A head goes up to Metal5, where its riser starts.
+proc stack {head} {
+    lassign $head x y
+    foreach layer {metal2 metal3 metal4} {
+        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    via via2 $x $y
+    via via3 $x $y
+    via via4 $x $y
+}
+
+proc riser {net x y} {
+    lappend ::risers [list $net $x $y]
+}
+
 # CMIM
-# The plate's lower left corner goes to (x, y). The bottom plate (Metal5) leaves by a tab at
-# tab, the top plate by a TopMetal1 strap at strap to a via stack; both end on Metal4 under the
-# plate's edge.
-proc cap {name side x y top bottom tab strap} {
+# The bottom plate's lower left corner goes to (x, y). The bottom plate (Metal5) leaves by a tab
+# up to (tab, head), the top plate by a TopMetal1 strap up to (strap, head), where a via comes
+# down to Metal5.
+proc cap {name side x y head tab strap} {
     fresh
     magic::gencell sg13g2::cap_cmim $name w $side l $side
     select cell $name
     move to $x $y
     select clear
     set middle [expr {$y + ($side + 1.2) / 2.0}]
-
-    rect metal5 [expr {$tab - 0.5}] 1.0 [expr {$tab + 0.5}] [expr {$y + 0.5}]
-    via via4 $tab 1.5
-    drop $bottom metal4 $tab 1.5
-
-    rect metal6 [expr {$strap - 1.0}] 1.5 [expr {$strap + 1.0}] $middle
-    rect metal5 [expr {$strap - 0.6}] 1.9 [expr {$strap + 0.6}] 3.1
-    rect via5 [expr {$strap - 0.5}] 2.0 [expr {$strap + 0.5}] 3.0
-    via via4 $strap 2.5
-    drop $top metal4 $strap 2.5
+    rect metal5 [expr {$tab - 0.5}] [expr {$y + $side + 0.7}] [expr {$tab + 0.5}] [expr {$head + 0.2}]
+    rect metal6 [expr {$strap - 1.0}] $middle [expr {$strap + 1.0}] [expr {$head + 1.0}]
+    rect metal5 [expr {$strap - 0.6}] [expr {$head - 0.6}] [expr {$strap + 0.6}] [expr {$head + 0.6}]
+    rect via5 [expr {$strap - 0.5}] [expr {$head - 0.5}] [expr {$strap + 0.5}] [expr {$head + 0.5}]
 }
-
-# DIVIDER
-# Ten bars in a snake from vdd to the switch, with the taps (vdd, target, foot) at the bottom.
-# The servo capacitors sit over it.
-set pitch 2.84
-set divider $cursor
-set x [expr {$cursor + 1.42}]
-dummy Xtarget_dummy_left 167 $x
-set heads {}
-foreach {name l} {Xtarget_top1 178 Xtarget_top2 178 Xtarget_bottom1 167 Xtarget_bottom2 167
-    Xtarget_bottom3 167 Xtarget_bottom4 167 Xtarget_bottom5 167 Xtarget_bottom6 167
-    Xtarget_bottom7 167 Xtarget_bottom8 167} {
-    set x [expr {$x + $pitch}]
-    lappend heads [bar $name $l $x 0]
-}
-set x [expr {$x + $pitch}]
-dummy Xtarget_dummy_right 167 $x
-set cursor [expr {$x + 1.42}]
-head_drop vdd [lindex $heads 0 0]
-foreach {a b} {0 1 2 3 4 5 6 7 8 9} {
-    jumper [lindex $heads $a 1] [lindex $heads $b 1]
-}
-foreach {a b} {1 2 3 4 5 6 7 8} {
-    jumper [lindex $heads $a 0] [lindex $heads $b 0]
-}
-head_drop target [lindex $heads 1 0]
-head_drop target_foot [lindex $heads 9 0]
-
-cap Xerror_cap 10 [expr {$divider + 0.5}] 6.0 bias_p vss [expr {$divider + 1.5}] [expr {$divider + 5.0}]
-cap Xsink_cap 19 [expr {$divider + 13.0}] 6.0 vsink vss [expr {$divider + 14.0}] [expr {$divider + 17.5}]
 
 # DROP SERVO, SHIFT SERVO AND POWER-DOWN
 mos Xtarget_switch sg13_lv_nmos 2 0.13 1 en_loc target_foot vss 1.0
@@ -325,92 +329,26 @@ mos Xfeed_master sg13_lv_pmos 2 0.5 1 feed_gate feed_gate vdd
 mos Xfeed sg13_lv_pmos 1.75 0.5 2 feed_gate vdd vsink
 mos Xinject_master sg13_lv_pmos 1 0.5 1 inject_gate inject_gate vdd
 
-# LOAD GATES AND SHIFT
-mos Xsink_p sg13_lv_nmos 2 0.26 2 vsink vss gate_p 1.0
-mos Xsink_n sg13_lv_nmos 2 0.26 2 vsink vss gate_n
-mos Xsense_p sg13_lv_pmos 2 0.13 1 gate_p sense vdd 1.0
+mos Xtail sg13_lv_nmos 2 0.5 90 ib vss tail 1.0 tail
+
+# STAGE CORE
+# The p side's load gate, shift and Q setting devices, the strips, then the n side's in mirror
+# order, so each fast node of one side has the same length as on the other.
+set core [expr {$cursor + 1.0}]
+mos Xinject_p sg13_lv_pmos 2.2 0.5 5 inject_gate shift_p vdd 1.0
+mos Xsink_p sg13_lv_nmos 2 0.26 2 vsink vss gate_p 0 gate_p
+mos Xsense_p sg13_lv_pmos 2 0.13 1 gate_p sense vdd
 mos Xpark_gate_p sg13_lv_pmos 1 0.13 1 en_loc gate_p vdd
-mos Xpark_gate_n sg13_lv_pmos 1 0.13 1 en_loc gate_n vdd
-mos Xsense_n sg13_lv_pmos 2 0.13 1 gate_n sense vdd
-mos Xinject_p sg13_lv_pmos 2.2 0.5 5 inject_gate shift_p vdd
-mos Xinject_n sg13_lv_pmos 2.2 0.5 5 inject_gate shift_n vdd
-
-# Q ARRAY
-# Each side's level bars and clamp bars, the n side mirroring the p side, between two dummies.
-# Each string snakes from the bottom, the clamp strings from the centre, where the Q setting
-# devices are nearest. A level string ends on its load gate at the bottom and on
-# the shift node at the top, where a via stack takes it up to a TopMetal1 line down into the
-# bypass capacitor's top plate; the capacitors sit over the array.
-set array [expr {$cursor + 1.0}]
-set x [expr {$array + 1.42}]
-dummy Xq_dummy_left 214 $x
-foreach side {p n} {
-    set level {}
-    set clamp {}
-    foreach kind [expr {$side eq "p" ? {level clamp} : {clamp level}}] {
-        if {$kind eq "level"} {
-            foreach index [expr {$side eq "p" ? {3 2 1} : {1 2 3}}] {
-                set x [expr {$x + $pitch}]
-                lappend level [bar Xlevel${index}_$side 71 $x 0]
-            }
-        } else {
-            foreach index [expr {$side eq "p" ? {4 3 2 1} : {1 2 3 4}}] {
-                set x [expr {$x + $pitch}]
-                lappend clamp [bar Xclamp${index}_$side 214 $x 0]
-            }
-        }
-    }
-    if {$side eq "p"} {
-        set clamp [lreverse $clamp]
-    } else {
-        set level [lreverse $level]
-    }
-    head_drop gate_$side [lindex $level 0 0]
-    jumper [lindex $level 0 1] [lindex $level 1 1]
-    jumper [lindex $level 1 0] [lindex $level 2 0]
-    lassign [lindex $level 2 1] xh yh
-    rect metal2 [expr {$xh - 0.2}] [expr {$yh - 0.2}] [expr {$xh + 0.2}] [expr {$yh + 0.2}]
-    rect metal3 [expr {$xh - 0.2}] [expr {$yh - 0.2}] [expr {$xh + 0.2}] [expr {$yh + 0.2}]
-    rect metal4 [expr {$xh - 0.2}] [expr {$yh - 0.2}] [expr {$xh + 0.2}] [expr {$yh + 0.2}]
-    via via2 $xh $yh
-    via via3 $xh $yh
-    via via4 $xh $yh
-    rect metal5 [expr {$xh - 0.6}] [expr {$yh - 0.6}] [expr {$xh + 0.6}] [expr {$yh + 0.6}]
-    rect via5 [expr {$xh - 0.5}] [expr {$yh - 0.5}] [expr {$xh + 0.5}] [expr {$yh + 0.5}]
-    rect metal6 [expr {$xh - 1.0}] 25.0 [expr {$xh + 1.0}] [expr {$yh + 1.0}]
-
-    head_drop top_$side [lindex $clamp 0 0]
-    jumper [lindex $clamp 0 1] [lindex $clamp 1 1]
-    jumper [lindex $clamp 1 0] [lindex $clamp 2 0]
-    jumper [lindex $clamp 2 1] [lindex $clamp 3 1]
-    head_drop shift_$side [lindex $clamp 3 0]
-}
-set x [expr {$x + $pitch}]
-dummy Xq_dummy_right 214 $x
-set cursor [expr {$x + 1.42}]
-
-cap Xbypass_p 20 [expr {$array + 0.5}] 6.0 shift_p gate_p [expr {$array + 1.5}] [expr {$array + 5.0}]
-cap Xbypass_n 20 [expr {$array + 23.0}] 6.0 shift_n gate_n [expr {$array + 43.5}] [expr {$array + 40.0}]
-
-# Q SETTING
-foreach side {p n} {
-    set gap [expr {$side eq "p" ? 1.0 : 0}]
-    mos Xfixed_$side sg13_lv_pmos 0.75 0.13 1 enb top_$side shift_$side $gap
-    mos Xshort_b_$side sg13_lv_pmos 0.38 0.13 1 q0 top_$side shift_$side
-    mos Xshort_a_$side sg13_lv_pmos 0.75 0.13 1 q1 top_$side shift_$side
-}
+mos Xfixed_p sg13_lv_pmos 0.75 0.13 1 enb top_p shift_p
+mos Xshort_b_p sg13_lv_pmos 0.38 0.13 1 q0 top_p shift_p
+mos Xshort_a_p sg13_lv_pmos 0.75 0.13 1 q1 top_p shift_p
 mos Xseries_p sg13_lv_pmos 2 0.13 5 enb outp top_p 0 outp
-mos Xseries_n sg13_lv_pmos 2 0.13 5 enb outn top_n 0 outn
-
-# OUTPUTS
-mos Xerror_b1 sg13_lv_nmos 1 0.13 1 outp error_b error_tail 1.0
-mos Xerror_b2 sg13_lv_nmos 1 0.13 1 outn error_b error_tail
+mos Xerror_b1 sg13_lv_nmos 1 0.13 1 outp error_b error_tail
 mos Xpark_outp sg13_lv_nmos 1 0.13 1 enb outp vss
-mos Xpark_outn sg13_lv_nmos 1 0.13 1 enb outn vss
 
 # Input pair, ABBA twice, on one diffusion with the tail between the units
 strip Xin sg13_lv_nmos 0.13 16 {inp inn inn inp inp inn inn inp} \
-    {outn outp outp outn outn outp outp outn} tail
+    {outn outp outp outn outn outp outp outn} tail 1.0
 
 # Loads and bleeds, each strip interleaving both sides
 strip Xload sg13_lv_pmos 0.13 12 {gate_p gate_n gate_n gate_p gate_p gate_n} \
@@ -418,19 +356,90 @@ strip Xload sg13_lv_pmos 0.13 12 {gate_p gate_n gate_n gate_p gate_p gate_n} \
 strip Xbleed sg13_lv_pmos 0.16 36 bias_p \
     {outp outn outn outp outp outn outn outp outp outn outn outp outp outn outn outp outp outn} vdd
 
-mos Xtail sg13_lv_nmos 2 0.5 90 ib vss tail 1.0
+mos Xpark_outn sg13_lv_nmos 1 0.13 1 enb outn vss 1.0
+mos Xerror_b2 sg13_lv_nmos 1 0.13 1 outn error_b error_tail
+mos Xseries_n sg13_lv_pmos 2 0.13 5 enb outn top_n 0 top_n
+mos Xshort_a_n sg13_lv_pmos 0.75 0.13 1 q1 top_n shift_n
+mos Xshort_b_n sg13_lv_pmos 0.38 0.13 1 q0 top_n shift_n
+mos Xfixed_n sg13_lv_pmos 0.75 0.13 1 enb top_n shift_n
+mos Xpark_gate_n sg13_lv_pmos 1 0.13 1 en_loc gate_n vdd
+mos Xsense_n sg13_lv_pmos 2 0.13 1 gate_n sense vdd
+mos Xsink_n sg13_lv_nmos 2 0.26 2 vsink vss gate_n
+mos Xinject_n sg13_lv_pmos 2.2 0.5 5 inject_gate shift_n vdd 0 shift_n
+set centre [expr {($core + $cursor) / 2.0}]
 
-# CHANNEL
+# CHANNEL TRACKS
 # Track table, nearest the row first; nets joined by a slash share a track end to end. The Q
 # nodes and the outputs, which set the bandwidth, keep an empty track on each side, and so do
 # the two servo nodes that run the whole row. The two sides of a node are kept apart, since
 # their coupling counts twice.
-set order {top_p/outp - shift_p - top_n/outn - shift_n - gate_p - tail inp inn - gate_n - - bias_p -
+set order {top_p - shift_p/outn - top_n - outp/shift_n - gate_p - tail inp inn - gate_n - - bias_p -
     vsink - sense inject_gate feed_gate error_a error_b error_m error_tail target target_foot
     en_loc enb q0 q1 ib vdd vss}
+set bottom [expr {$track_top - ([llength $order] - 1) * $track_pitch}]
+
+# RESISTOR BAND
+# Every rsil is folded into bars of about 35.6 um, which hang below the channel side by side:
+# the divider, then the Q array under the stage core. Only the ends of a string rise to the
+# channel, on Metal5 across the tracks. The capacitors sit over the bands.
+set pitch 2.84
+set band_top [expr {$bottom - 0.75}]
+set slots 62
+set band_x [expr {$centre - $slots * $pitch / 2.0}]
+
+# Q ARRAY
+# Each side's level string and clamp string, the n side mirroring the p side, between two
+# dummies. The clamp strings start at the array centre, where the Q setting devices are nearest.
+dummy Xq_dummy_left 35.5 [expr {$band_x + 0.5 * $pitch}] $band_top
+lassign [fold Xlevel_p 213 6 1 1] gate_p shift_p
+lassign [fold Xclamp_p 856 24 30 -1] top_p shift_clamp_p
+lassign [fold Xclamp_n 856 24 31 1] top_n shift_clamp_n
+lassign [fold Xlevel_n 213 6 60 -1] gate_n shift_n
+dummy Xq_dummy_right 35.5 [expr {$band_x + 61.5 * $pitch}] $band_top
+jumper $shift_p $shift_clamp_p
+jumper $shift_n $shift_clamp_n
+set head [lindex $top_p 1]
+foreach net {gate_p shift_p top_p top_n shift_n gate_n} {
+    stack [set $net]
+    riser $net {*}[set $net]
+}
+
+set plate [expr {$head - 24.0}]
+cap Xbypass_p 20 [expr {$band_x + 1.8}] $plate $head [lindex $gate_p 0] [lindex $shift_p 0]
+cap Xbypass_n 20 [expr {$band_x + $slots * $pitch - 23.0}] $plate $head [lindex $gate_n 0] [lindex $shift_n 0]
+
+# DIVIDER
+# Forty-eight bars from vdd to the switch, with the taps (vdd, target, foot) on upper heads.
+# The servo capacitors sit over it.
+set band_x [expr {$band_x - 50 * $pitch - 0.5}]
+dummy Xtarget_dummy_left 35.6 [expr {$band_x + 0.5 * $pitch}] $band_top
+lassign [fold Xtarget_top 356 10 1 1] supply target_upper
+lassign [fold Xtarget_bottom 1336 38 11 1] target target_foot
+dummy Xtarget_dummy_right 35.6 [expr {$band_x + 49.5 * $pitch}] $band_top
+jumper $target_upper $target
+foreach net {supply target target_foot} {
+    stack [set $net]
+}
+riser vdd {*}$supply
+riser target {*}$target
+riser target_foot {*}$target_foot
+
+set x [expr {$band_x + 40.0}]
+cap Xerror_cap 10 $x [expr {$head - 15.0}] $head [expr {$x + 2.0}] [expr {$x + 6.0}]
+riser vss [expr {$x + 2.0}] $head
+riser bias_p [expr {$x + 6.0}] $head
+set x [expr {$band_x + 60.0}]
+cap Xsink_cap 19 $x [expr {$head - 24.0}] $head [expr {$x + 2.0}] [expr {$x + 6.0}]
+riser vss [expr {$x + 2.0}] $head
+riser vsink [expr {$x + 6.0}] $head
+
+# CHANNEL
 set span [dict create]
-foreach item $drops {
+foreach item [concat $drops $risers] {
     lassign $item net layer x y
+    if {[llength $item] == 3} {
+        lassign $item net x y
+    }
     if {[dict exists $span $net]} {
         lassign [dict get $span $net] low high
         dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
@@ -440,6 +449,65 @@ foreach item $drops {
 }
 foreach entry $order index [lsearch -all $order *] {
     set y [expr {$track_top - $index * $track_pitch}]
+    foreach net [split $entry /] {
+        if {$net ne "-"} {
+            dict set track $net $y
+        }
+    }
+}
+
+# A riser lands on its track by a via stack, which must keep clear of the Metal4 drops that
+# pass there; where one does, the riser turns along the track on Metal5 to the nearest gap.
+set landed {}
+foreach item $risers {
+    lassign $item net x y
+    set yt [dict get $track $net]
+    set free {}
+    for {set step 0} {$step <= 120 && $free eq ""} {incr step} {
+        foreach candidate [list [expr {$x + $step * 0.05}] [expr {$x - $step * 0.05}]] {
+            set clear 1
+            foreach other $drops {
+                lassign $other net_other layer xd yd
+                if {$layer ne "metal4" || abs($xd - $candidate) > 0.65} {
+                    continue
+                }
+                if {[dict get $track $net_other] - 0.15 < $yt + 0.45} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} {
+                set free $candidate
+                break
+            }
+        }
+    }
+    if {$free eq ""} {
+        error "no landing for the $net riser at $x"
+    }
+    rect metal5 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$yt + 0.15}]
+    rect metal5 [expr {min($x, $free) - 0.15}] [expr {$yt - 0.15}] [expr {max($x, $free) + 0.15}] [expr {$yt + 0.15}]
+    rect metal4 [expr {$free - 0.25}] [expr {$yt - 0.15}] [expr {$free + 0.25}] [expr {$yt + 0.15}]
+    via via4 $free $yt
+    via via3 $free $yt
+    lassign [dict get $span $net] low high
+    dict set span $net [list [expr {min($low, $free)}] [expr {max($high, $free)}]]
+    lappend landed [list $net $x $free $y $yt]
+}
+foreach a $landed {
+    lassign $a net xa fa ya ta
+    foreach b $landed {
+        lassign $b other xb fb yb tb
+        if {$net eq $other} {
+            continue
+        }
+        if {$xb > min($xa, $fa) - 0.55 && $xb < max($xa, $fa) + 0.55 && $tb > $ta - 0.5} {
+            error "the $net riser turns across the $other riser"
+        }
+    }
+}
+
+foreach entry $order {
     set end -1e9
     foreach net [split $entry /] {
         if {$net eq "-"} {
@@ -450,7 +518,7 @@ foreach entry $order index [lsearch -all $order *] {
             error "$net overlaps the net before it on its track"
         }
         set end $high
-        dict set track $net $y
+        set y [dict get $track $net]
         rect metal3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
     }
 }
