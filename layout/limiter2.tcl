@@ -6,10 +6,10 @@ cellname delete (UNNAMED)
 box 0 0 0 0
 
 # DRAWING RULES
-# One row of devices, bottoms at y = 0, over a channel of horizontal Metal3 tracks. Every
-# terminal drops straight down to its own net's track: gates, taps and resistor heads on Metal2,
-# sources, drains and capacitor plates on Metal4. Sources on the supply go up to the tap ring
-# on Metal1 instead. The capacitors sit over the resistor arrays.
+# One row of devices, bottoms at y = 0, over a channel of horizontal Metal3 tracks, and the
+# resistor band under the channel. Every device terminal drops straight down to its own net's
+# track: gates and taps on Metal2, sources and drains on Metal4. Sources on the supply go up to
+# the tap ring on Metal1 instead. String ends and capacitor plates rise to their tracks on Metal5.
 set track_top -1.2
 set track_pitch 0.6
 set cursor 0.0
@@ -138,8 +138,9 @@ proc mos {name model w l nf gate even odd {gap 0} {far {}}} {
 # INTERDIGITATED STRIP
 # Two devices share one diffusion in units of two fingers about an odd contact: odd lists the
 # drain net of each unit and gates its gate net (one net joins every gate). The even contacts
-# take the common net. Each drain net has its own Metal3 strap along the strip.
-proc strip {name model l nf gates odd even {gap 0}} {
+# take the common net. Each drain net has its own Metal3 strap along the strip, which drops at
+# its first unit, or at its last for a net in far.
+proc strip {name model l nf gates odd even {gap 0} {far {}}} {
     set supply [expr {[string match *pmos $model] ? "vdd" : "vss"}]
     set shared [expr {[llength $gates] == 1}]
     set options [list topc 0 botc 1 guard 1 conn_gates $shared set_y_to_guard 0.35 viasrc 0 diffcov 60]
@@ -179,8 +180,9 @@ proc strip {name model l nf gates odd even {gap 0}} {
         foreach unit $units {
             contact_via [expr {$x0 + (2 * $unit + 1) * $pitch}] $y [expr {$y + ($y < $ymid ? 0.35 : -0.35)}]
         }
-        via via3 $first $y
-        drop $net metal4 $first $y
+        set x [expr {$net in $far ? $last : $first}]
+        via via3 $x $y
+        drop $net metal4 $x $y
     }
 
     if {$shared} {
@@ -276,7 +278,12 @@ proc stack {head} {
     via via4 $x $y
 }
 
-proc riser {net x y} {
+# A riser may first run along the heads on Metal5 to x_up, clear of the other strings' ends.
+proc riser {net x y {x_up {}}} {
+    if {$x_up ne ""} {
+        rect metal5 [expr {min($x, $x_up) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $x_up) + 0.15}] [expr {$y + 0.15}]
+        set x $x_up
+    }
     lappend ::risers [list $net $x $y]
 }
 
@@ -348,13 +355,13 @@ mos Xpark_outp sg13_lv_nmos 1 0.13 1 enb outp vss
 
 # Input pair, ABBA twice, on one diffusion with the tail between the units
 strip Xin sg13_lv_nmos 0.13 16 {inp inn inn inp inp inn inn inp} \
-    {outn outp outp outn outn outp outp outn} tail 1.0
+    {outn outp outp outn outn outp outp outn} tail 1.0 outn
 
 # Loads and bleeds, each strip interleaving both sides
 strip Xload sg13_lv_pmos 0.13 12 {gate_p gate_n gate_n gate_p gate_p gate_n} \
-    {outp outn outn outp outp outn} vdd 1.0
+    {outp outn outn outp outp outn} vdd 1.0 outn
 strip Xbleed sg13_lv_pmos 0.16 36 bias_p \
-    {outp outn outn outp outp outn outn outp outp outn outn outp outp outn outn outp outp outn} vdd
+    {outp outn outn outp outp outn outn outp outp outn outn outp outp outn outn outp outp outn} vdd 0 outn
 
 mos Xpark_outn sg13_lv_nmos 1 0.13 1 enb outn vss 1.0
 mos Xerror_b2 sg13_lv_nmos 1 0.13 1 outn error_b error_tail
@@ -371,9 +378,9 @@ set centre [expr {($core + $cursor) / 2.0}]
 # CHANNEL TRACKS
 # Track table, nearest the row first; nets joined by a slash share a track end to end. The Q
 # nodes and the outputs, which set the bandwidth, keep an empty track on each side, and so do
-# the two servo nodes that run the whole row. The two sides of a node are kept apart, since
-# their coupling counts twice.
-set order {top_p - shift_p/outn - top_n - outp/shift_n - gate_p - tail inp inn - gate_n - - bias_p -
+# the two servo nodes that run the whole row. The two sides of a node meet on a track only end
+# to end and far apart, since their coupling counts twice.
+set order {top_p/outn - outp/top_n - shift_p/shift_n - gate_p - tail inp inn - gate_n - - bias_p -
     vsink - sense inject_gate feed_gate error_a error_b error_m error_tail target target_foot
     en_loc enb q0 q1 ib vdd vss}
 set bottom [expr {$track_top - ([llength $order] - 1) * $track_pitch}]
@@ -399,9 +406,24 @@ dummy Xq_dummy_right 35.5 [expr {$band_x + 61.5 * $pitch}] $band_top
 jumper $shift_p $shift_clamp_p
 jumper $shift_n $shift_clamp_n
 set head [lindex $top_p 1]
-foreach net {gate_p shift_p top_p top_n shift_n gate_n} {
+foreach net {gate_p shift_p shift_n gate_n} {
     stack [set $net]
     riser $net {*}[set $net]
+}
+
+# The Q nodes rise beside their Q setting devices, clear of the outputs' tracks.
+set reach [dict create top_p -1e9 top_n 1e9]
+foreach item $drops {
+    lassign $item net layer x y
+    if {$net eq "top_p"} {
+        dict set reach top_p [expr {max([dict get $reach top_p], $x)}]
+    } elseif {$net eq "top_n"} {
+        dict set reach top_n [expr {min([dict get $reach top_n], $x)}]
+    }
+}
+foreach net {top_p top_n} {
+    stack [set $net]
+    riser $net {*}[set $net] [dict get $reach $net]
 }
 
 set plate [expr {$head - 24.0}]
