@@ -336,11 +336,12 @@ mos Xfeed_master sg13_lv_pmos 2 0.5 1 feed_gate feed_gate vdd
 mos Xfeed sg13_lv_pmos 1.75 0.5 2 feed_gate vdd vsink
 mos Xinject_master sg13_lv_pmos 1 0.5 1 inject_gate inject_gate vdd
 
+# Tail, its drain dropping beside the input pair
 mos Xtail sg13_lv_nmos 2 0.5 90 ib vss tail 1.0 tail
 
 # STAGE CORE
 # The p side's load gate, shift and Q setting devices, the strips, then the n side's in mirror
-# order, so each fast node of one side has the same length as on the other.
+# order, so the fast nodes of the two sides come out nearly alike.
 set core [expr {$cursor + 1.0}]
 mos Xinject_p sg13_lv_pmos 2.2 0.5 5 inject_gate shift_p vdd 1.0
 mos Xsink_p sg13_lv_nmos 2 0.26 2 vsink vss gate_p 0 gate_p
@@ -388,7 +389,7 @@ set bottom [expr {$track_top - ([llength $order] - 1) * $track_pitch}]
 # RESISTOR BAND
 # Every rsil is folded into bars of about 35.6 um, which hang below the channel side by side:
 # the divider, then the Q array under the stage core. Only the ends of a string rise to the
-# channel, on Metal5 across the tracks. The capacitors sit over the bands.
+# channel, on Metal5 across the tracks. The capacitors sit over the band.
 set pitch 2.84
 set band_top [expr {$bottom - 0.75}]
 set slots 62
@@ -396,7 +397,7 @@ set band_x [expr {$centre - $slots * $pitch / 2.0}]
 
 # Q ARRAY
 # Each side's level string and clamp string, the n side mirroring the p side, between two
-# dummies. The clamp strings start at the array centre, where the Q setting devices are nearest.
+# dummies. The clamp strings start at the array centre and the level strings end at its sides.
 dummy Xq_dummy_left 35.5 [expr {$band_x + 0.5 * $pitch}] $band_top
 lassign [fold Xlevel_p 213 6 1 1] gate_p shift_p
 lassign [fold Xclamp_p 856 24 30 -1] top_p shift_clamp_p
