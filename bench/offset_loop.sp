@@ -16,6 +16,13 @@ ib_s vdd ib_s 20u
 venb_s enb_s 0 0
 xstatic vdd 0 senp_s senn_s vtia_s vref_s ib_s enb_s offset_loop
 
+* FAST PHASE, VREF HELD
+* The second timer's ramp is tied to ground, which holds the boost on.
+vholdfast vref_f 0 dc 0.65 ac 0
+ib_f vdd ib_f 20u
+xfast vdd 0 senp_s senn_s vtia_s vref_f ib_f enb_s offset_loop
+rfast xfast.rampb 0 1
+
 * OUTPUT RANGE
 * Two copies with opposite input steps. The range ends where the input offset moves by 1 mV.
 vstepp stepp 0 {vcm+step/2}
@@ -50,10 +57,13 @@ xwake vdd_t 0 senp_t senn_t vtia_t vref_t ib_t enb_t offset_loop
 clim vref_t 0 15f
 
 .save i(vhold) v(xstatic.filtp) v(senp_s) i(vsenp_s) i(vsupply) i(vrangep) i(vrangen)
-.save v(vref_t) v(xwake.store) v(enb_t) v(vtia_t) v(xwake.strongb) v(xwake.weakb) v(xwake.end) v(xwake.park)
+.save v(xstatic.foldp) v(xstatic.tail) i(vholdfast) v(xfast.filtp)
+.save v(vref_t) v(vref_t) v(enb_t) v(vtia_t) v(xwake.strongb) v(xwake.weakb) v(xwake.end) v(xwake.park)
 
 .control
 op
+let loop_pair_vds_mv = (v(xstatic.foldp) - v(xstatic.tail)) * 1000
+print loop_pair_vds_mv
 
 ac dec 20 1e4 1e9
 let gm = mag(i(vhold))
@@ -65,6 +75,21 @@ let loop_sense_mhz = sense_pole/1e6
 let gm_phase = 180-180/pi*cph(-i(vhold))
 meas ac loop_gm_lag_deg find gm_phase at=2.3e6
 print loop_gm_us loop_sense_mhz
+
+* Mirror poles, read from the pair gate so that the sense pole is left out
+let quarter = -45
+let core = -i(vhold) / v(xstatic.filtp)
+let core_phase = 180 / pi * (cph(core) - cph(core)[0])
+meas ac core_pole when core_phase=quarter
+let core_fast = -i(vholdfast) / v(xfast.filtp)
+let core_fast_phase = 180 / pi * (cph(core_fast) - cph(core_fast)[0])
+meas ac core_fast_pole when core_fast_phase=quarter
+let gm_fast = mag(i(vholdfast))
+meas ac loop_gm_fast_ac find gm_fast at=1e4
+let loop_pole_mhz = core_pole / 1e6
+let loop_pole_fast_mhz = core_fast_pole / 1e6
+let loop_gm_fast_ac_us = loop_gm_fast_ac * 1e6
+print loop_pole_mhz loop_pole_fast_mhz loop_gm_fast_ac_us
 
 ac lin 1 1e9 1e9
 let loop_cin_ff = imag(-i(vsenp_s)/0.5)/(2*pi*1e9)*1e15
@@ -96,7 +121,7 @@ let fast_ns = (t_fast_off-t_preset)*1e9
 let park_ns = (t_park_off-t_fast_off)*1e9
 print strong_ns preset_ns fast_ns park_ns
 
-meas tran vref_preset find v(xwake.store) at=t_preset
+meas tran vref_preset find v(vref_t) at=t_preset
 meas tran vtia_mean avg v(vtia_t) from=100n to=650n
 let loop_preset_error_mv = (vref_preset-vtia_mean)*1000
 print loop_preset_error_mv
@@ -111,6 +136,12 @@ let loop_ramp_v_per_us = (normal_b-normal_a)/0.25
 let loop_gm_ramp_us = (normal_b-normal_a)/250e-9*ac3.loop_cint_pf*1e-12/vdiff*1e6
 let loop_gm_fast_us = (fast_b-fast_a)/(fast_stop-fast_start)*ac3.loop_cint_pf*1e-12/vdiff*1e6
 print loop_ramp_v_per_us loop_gm_ramp_us loop_gm_fast_us
+
+* Boost-end step: the normal ramp, taken back to the end of the park, less vref where the boost ended
+meas tran vref_boost_end find v(vref_t) at=t_fast_off
+let park_line = normal_a - (normal_b - normal_a) * (400e-9 - t_park_off) / 250e-9
+let loop_step_mv = (park_line - vref_boost_end) * 1000
+print loop_step_mv
 
 meas tran ipd avg i(vsupply) from=20n to=45n
 meas tran idd avg i(vsupply) from=600n to=650n
