@@ -1,6 +1,6 @@
 offset loop block bench
 vdd vdd 0 {vdd}
-.param vcm={vdd-0.15} vtia=0.68 vdiff=0.02 step=0.005 ton=80n
+.param vcm={vdd-0.27} vtia=0.68 vdiff=0.02 step=0.005 ton=80n
 .csparam vcm={vcm}
 .csparam vdiff={vdiff}
 .csparam step={step}
@@ -63,6 +63,7 @@ clim vref_t 0 15f
 .control
 op
 let loop_pair_vds_mv = (v(xstatic.foldp) - v(xstatic.tail)) * 1000
+let output_dc = i(vhold)
 print loop_pair_vds_mv
 
 ac dec 20 1e4 1e9
@@ -75,6 +76,10 @@ let loop_sense_mhz = sense_pole/1e6
 let gm_phase = 180-180/pi*cph(-i(vhold))
 meas ac loop_gm_lag_deg find gm_phase at=2.3e6
 print loop_gm_us loop_sense_mhz
+
+* Input offset, from the output current that vdiff drives at DC
+let loop_offset_mv = (vdiff - op1.output_dc / loop_gm) * 1000
+print loop_offset_mv
 
 * Mirror poles, read from the pair gate so that the sense pole is left out
 let quarter = -45

@@ -3,8 +3,8 @@
 * SENSE LOW-PASS
 XRsensep senp filtp vss rsil w=0.5u l=356u b=0 ; 5 kOhm, buffer sees the near end only
 XRsensen senn filtn vss rsil w=0.5u l=356u b=0 ; matches XRsensep
-XCshuntp filtp vss cap_cmim w=7u l=7u ; with the pair gate, sense pole near 90 MHz
-XCshuntn filtn vss cap_cmim w=7u l=7u ; matches XCshuntp
+XCshuntp filtp vss cap_cmim w=11u l=11u ; with the pair gate, sense pole near 60 MHz, which holds the data ripple on the pair down
+XCshuntn filtn vss cap_cmim w=11u l=11u ; matches XCshuntp
 
 * LOCAL ENABLE
 XMenp en enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; minimum inverter
@@ -14,7 +14,7 @@ XMenn en enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u 
 * Tail and fold run at five times their current from enable to the end of the fast phase. The
 * mirror gates then charge within the preset, and the mirror poles rise with the Gm.
 XMref ib ib vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; four 5 uA units
-XMtail tail ib vss vss sg13_lv_nmos w=1.6u l=2u ng=1 as=0.48p ad=0.48p ps=3.8u pd=3.8u ; 4 uA pair tail, sets Gm for tau near 70 ns at tt
+XMtail tail ib vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 5 uA pair tail, sets Gm with C_int
 XMtailboost tailboost ib vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; boost, tail times 6 until the fast phase ends
 XMtailswitch tail endb tailboost vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 20 uA at a few mV
 XMfoldleg pbias ib vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; 20 uA, so pbias settles within the preset
@@ -22,8 +22,8 @@ XMpbias pbias pbias vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=19.2p ad=19.2p ps=1
 XMpbiasoff pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; parks the PMOS gates at vdd in power-down
 
 * INPUT PAIR
-XMinp foldp filtp tail vss sg13_lv_nmos w=40u l=1u ng=8 as=12p ad=12p ps=80.6u pd=80.6u ; deep weak inversion so that Gm goes as the tail over kT/q, short for a small gate on the sense node
-XMinn foldn filtn tail vss sg13_lv_nmos w=40u l=1u ng=8 as=12p ad=12p ps=80.6u pd=80.6u ; matches XMinp
+XMinp foldp filtp tail vss sg13_lv_nmos w=20u l=4u ng=5 as=6p ad=6p ps=40.6u pd=40.6u ; 80 um2 for matching, moderate inversion for a wider linear range
+XMinn foldn filtn tail vss sg13_lv_nmos w=20u l=4u ng=5 as=6p ad=6p ps=40.6u pd=40.6u ; matches XMinp
 
 * FOLD
 * The pair drains are held high in power-down. Otherwise the pair starts in triode and its channel
@@ -38,26 +38,26 @@ XMfoldswitchp foldp end foldboostp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad
 XMfoldswitchn foldn end foldboostn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; matches XMfoldswitchp
 * The cascode gate follows the sense common mode one weak-inversion Vgs down, as the pair source
 * does. The pair then keeps about one cascode Vsg across it at every corner and temperature.
-XMfollowp vdd filtp foldgate vss sg13_lv_nmos w=1.5u l=4u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u ; a higher density than the pair, which leaves the fold source its Vdsat
-XMfollown vdd filtn foldgate vss sg13_lv_nmos w=1.5u l=4u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u ; matches XMfollowp, the sense signal cancels at foldgate
-XMcascodep mirrorp foldgate foldp vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; narrow for little drain capacitance on mirrorp
+XMfollowp vdd filtp foldgate vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; a higher density than the pair, which leaves the fold source its Vdsat
+XMfollown vdd filtn foldgate vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; matches XMfollowp, the sense signal cancels at foldgate
+XMcascodep mirrorp foldgate foldp vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; narrow, its gate capacitance loads the fold node
 XMcascoden mirrorn foldgate foldn vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; matches XMcascodep
 XMfoldgateswitch foldgate en foldgatesink vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; opens the followers in power-down
-XMfoldgatesink foldgatesink ib vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; 1.25 uA for both followers
+XMfoldgatesink foldgatesink ib vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 2.5 uA for both followers
 XMfoldgateoff foldgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; turns the cascodes and followers off in power-down
-* The mirrors run in moderate inversion at L = 2 um, which puts their poles above 30 MHz. Their
-* offset is left to the auto-zero.
-XMdiodep mirrorp mirrorp vss vss sg13_lv_nmos w=16u l=2u ng=8 as=4.8p ad=4.8p ps=32.6u pd=32.6u ; eight 2 x 2 um units
-XMdioden mirrorn mirrorn vss vss sg13_lv_nmos w=16u l=2u ng=8 as=4.8p ad=4.8p ps=32.6u pd=32.6u ; matches XMdiodep
+* The mirrors are short and small, which puts their poles near 100 MHz. Their offset is left to
+* the auto-zero.
+XMdiodep mirrorp mirrorp vss vss sg13_lv_nmos w=8u l=1u ng=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; eight 1 x 1 um units
+XMdioden mirrorn mirrorn vss vss sg13_lv_nmos w=8u l=1u ng=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; matches XMdiodep
 
 * OUTPUT
-* The outputs park on vtia for about 45 ns after the boost ends, so the settling of the mirrors does
+* The outputs park on vtia for about 10 ns after the boost ends, so the settling of the mirrors does
 * not reach C_int. pgate has no power-down pull-up, so it starts near its working point.
-XMpull pullsource mirrorp vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; one unit, the ratio 1/8 sets Gm
+XMpull pullsource mirrorp vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; one unit, the ratio 1/8 sets Gm
 XMpullcascode pulldrain cascode pullsource vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; halo devices have a low output resistance even when long
 XMpullswitch vref parkb pulldrain vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; output to vref
 XMpullpark vtia park pulldrain vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; output to vtia while the boost settles
-XMcopy copysource mirrorn vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; four units, half the diode
+XMcopy copysource mirrorn vss vss sg13_lv_nmos w=4u l=1u ng=4 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; four units, half the diode
 XMcopycascode pgate cascode copysource vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; matches XMpullcascode
 XMcascodefeed cascode pbias vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; one unit, 1.25 uA
 XMcascodebias cascode cascode vss vss sg13_lv_nmos w=0.5u l=12u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; about 0.6 V, keeps the legs saturated at five times the current
@@ -67,7 +67,10 @@ XMpushswitch vref park pushdrain vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0
 XMpushpark vtia parkb pushdrain vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; output to vtia while the boost settles
 
 * INTEGRATOR
-XCint vref vss cap_cmim w=73.5u l=73.5u ; 8.1 pF, tau near 70 ns with the chain's gain of about 15
+* XRzero puts a zero on the sense pole, both being rsil times cap_cmim, so the fast phase keeps its
+* margin. The preset switches drive store, so XRzero stays out of the preset RC.
+XRzero vref store vss rsil w=0.5u l=36u b=0 ; 500 ohm, zero near 45 MHz
+XCint store vss cap_cmim w=69.5u l=69.5u ; 7.25 pF, tau near 60 ns with the chain's gain of about 15
 
 * TIMERS
 XMtimeref tbias ib vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; one unit, timers start only once ib is there
@@ -93,8 +96,8 @@ XMendn endb rampb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u
 XMendp endb rampb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; weaker PMOS
 XMendn2 end endb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; minimum inverter
 XMendp2 end endb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; minimum inverter
-XMsettlen settleb rampb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u ; weak NMOS, trips near 0.75 V, ends the park
-XMsettlep settleb rampb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; strong PMOS
+XMsettlen settleb rampb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; trips a little above XMendn, ends the park
+XMsettlep settleb rampb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; as XMendp
 XMsettlen2 settle settleb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; minimum inverter
 XMsettlep2 settle settleb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; minimum inverter
 
@@ -107,11 +110,11 @@ XMparkbn parkb park vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p p
 XMparkbp parkb park vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; minimum inverter
 
 * PRESET SWITCHES
-XMpresetn vtia strongb vref vss sg13_lv_nmos w=32u l=0.13u ng=16 as=9.6p ad=9.6p ps=64.6u pd=64.6u ; wide because both halves have little overdrive at 0.68 V
-XMpresetp vtia strong vref vdd sg13_lv_pmos w=64u l=0.13u ng=32 as=19.2p ad=19.2p ps=128.6u pd=128.6u ; about 200 ohm with XMpresetn
+XMpresetn vtia strongb store vss sg13_lv_nmos w=32u l=0.13u ng=16 as=9.6p ad=9.6p ps=64.6u pd=64.6u ; wide because both halves have little overdrive at 0.68 V
+XMpresetp vtia strong store vdd sg13_lv_pmos w=64u l=0.13u ng=32 as=19.2p ad=19.2p ps=128.6u pd=128.6u ; about 200 ohm with XMpresetn
 XRweak vtia weakmid vss rsil w=0.5u l=100u b=0 ; 1.4 kOhm, with C_int 15 to 20 ns
-XMweakswn weakmid weakb vref vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.8p ad=4.8p ps=32.6u pd=32.6u ; wide, so XRweak sets the RC
-XMweakswp weakmid weak vref vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=9.6p ad=9.6p ps=64.6u pd=64.6u ; wide, so XRweak sets the RC
+XMweakswn weakmid weakb store vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.8p ad=4.8p ps=32.6u pd=32.6u ; wide, so XRweak sets the RC
+XMweakswp weakmid weak store vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=9.6p ad=9.6p ps=64.6u pd=64.6u ; wide, so XRweak sets the RC
 
 * WIRES
 Cw_filtp filtp vss 5f ; wire
@@ -122,6 +125,7 @@ Cw_mirrorp mirrorp vss 3f ; wire
 Cw_mirrorn mirrorn vss 3f ; wire
 Cw_pgate pgate vss 2f ; wire
 Cw_vref vref vss 5f ; wire
+Cw_store store vss 5f ; wire
 Cw_tail tail vss 2f ; wire
 Cw_rampa rampa vss 2f ; wire
 Cw_rampb rampb vss 2f ; wire
