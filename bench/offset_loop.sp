@@ -58,7 +58,7 @@ clim vref_t 0 15f
 
 .save i(vhold) v(xstatic.filtp) v(senp_s) i(vsenp_s) i(vsupply) i(vrangep) i(vrangen)
 .save v(xstatic.foldp) v(xstatic.tail) i(vholdfast) v(xfast.filtp)
-.save v(vref_t) v(vref_t) v(enb_t) v(vtia_t) v(xwake.strongb) v(xwake.weakb) v(xwake.end) v(xwake.park)
+.save v(vref_t) v(xwake.store) v(enb_t) v(vtia_t) v(xwake.strongb) v(xwake.weakb) v(xwake.end) v(xwake.park)
 
 .control
 op
@@ -126,7 +126,7 @@ let fast_ns = (t_fast_off-t_preset)*1e9
 let park_ns = (t_park_off-t_fast_off)*1e9
 print strong_ns preset_ns fast_ns park_ns
 
-meas tran vref_preset find v(vref_t) at=t_preset
+meas tran vref_preset find v(xwake.store) at=t_preset
 meas tran vtia_mean avg v(vtia_t) from=100n to=650n
 let loop_preset_error_mv = (vref_preset-vtia_mean)*1000
 print loop_preset_error_mv
@@ -142,10 +142,14 @@ let loop_gm_ramp_us = (normal_b-normal_a)/250e-9*ac3.loop_cint_pf*1e-12/vdiff*1e
 let loop_gm_fast_us = (fast_b-fast_a)/(fast_stop-fast_start)*ac3.loop_cint_pf*1e-12/vdiff*1e6
 print loop_ramp_v_per_us loop_gm_ramp_us loop_gm_fast_us
 
-* Boost-end step: the normal ramp, taken back to the end of the park, less vref where the boost ended
-meas tran vref_boost_end find v(vref_t) at=t_fast_off
-let park_line = normal_a - (normal_b - normal_a) * (400e-9 - t_park_off) / 250e-9
-let loop_step_mv = (park_line - vref_boost_end) * 1000
+* Boost-end step on C_int: the normal ramp, taken back to the end of the park, less the level
+* where the boost ended. It is read on store, since the drive current through XRzero differs
+* between the phases of this open loop.
+meas tran store_boost_end find v(xwake.store) at=t_fast_off
+meas tran store_a find v(xwake.store) at=400n
+meas tran store_b find v(xwake.store) at=650n
+let park_line = store_a - (store_b - store_a) * (400e-9 - t_park_off) / 250e-9
+let loop_step_mv = (park_line - store_boost_end) * 1000
 print loop_step_mv
 
 meas tran ipd avg i(vsupply) from=20n to=45n

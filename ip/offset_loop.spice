@@ -14,10 +14,14 @@ XMenn en enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u 
 * Tail and fold run at five times their current from enable to the end of the fast phase. The
 * mirror gates then charge within the preset, and the mirror poles rise with the Gm.
 XMref ib ib vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; four 5 uA units
-XMtail tail ib vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 5 uA pair tail, sets Gm with C_int
-XMtailboost tailboost ib vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; boost, tail times 6 until the fast phase ends
-XMtailswitch tail endb tailboost vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 20 uA at a few mV
-XMfoldleg pbias ib vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; 20 uA, so pbias settles within the preset
+XMtail tailsource ib vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 5 uA pair tail, sets Gm with C_int
+XMtailboost tailboost ib vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; boost, tail times 5 until the fast phase ends
+XMtailswitch tailsource endb tailboost vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; 20 uA at a few mV
+* The tail opens in power-down. Long NMOS have a low Vt here, and with the sense nodes at vdd the
+* pair would feed their leakage from the fold holds.
+XMtailopen tail en tailsource vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; a few mV at the boosted tail
+XMfoldleg foldlegdrain ib vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; 20 uA, so pbias settles within the preset
+XMfoldlegswitch pbias en foldlegdrain vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; opens in power-down
 XMpbias pbias pbias vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=19.2p ad=19.2p ps=128.6u pd=128.6u ; sixteen 4 x 2 um units, 1.25 uA each
 XMpbiasoff pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; parks the PMOS gates at vdd in power-down
 
@@ -36,17 +40,22 @@ XMfoldboostp foldboostp pbias vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=19.2p ad=
 XMfoldboostn foldboostn pbias vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=19.2p ad=19.2p ps=128.6u pd=128.6u ; matches XMfoldboostp
 XMfoldswitchp foldp end foldboostp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; 20 uA at a few mV
 XMfoldswitchn foldn end foldboostn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; matches XMfoldswitchp
-* The cascode gate follows the sense common mode one weak-inversion Vgs down, as the pair source
-* does. The pair then keeps about one cascode Vsg across it at every corner and temperature.
-XMfollowp vdd filtp foldgate vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; a higher density than the pair, which leaves the fold source its Vdsat
-XMfollown vdd filtn foldgate vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; matches XMfollowp, the sense signal cancels at foldgate
+* The cascode gate hangs from the sense common mode through two followers, as the pair source does,
+* so the pair's Vds no longer drifts against a diode from vdd. The followers' density sits between
+* the pair's and the cascode's, which leaves both the pair and the fold source saturated.
+XMfollowp vdd filtp foldgate vss sg13_lv_nmos w=1.5u l=4u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u ; sets the headroom split
+XMfollown vdd filtn foldgate vss sg13_lv_nmos w=1.5u l=4u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u ; matches XMfollowp, the sense signal cancels at foldgate
 XMcascodep mirrorp foldgate foldp vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; narrow, its gate capacitance loads the fold node
 XMcascoden mirrorn foldgate foldn vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; matches XMcascodep
 XMfoldgateswitch foldgate en foldgatesink vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; opens the followers in power-down
 XMfoldgatesink foldgatesink ib vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 2.5 uA for both followers
+* The boost raises the cascode Vsg, so the followers take more current in the fast phase and
+* foldgate drops with it. The fold source then stays saturated.
+XMfoldgateboost foldgatesink ib foldgatefoot vss sg13_lv_nmos w=3u l=2u ng=2 as=0.9p ad=0.9p ps=6.6u pd=6.6u ; 7.5 uA more in the fast phase
+XMfoldgateboostswitch foldgatefoot endb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; switched at the source, so no node floats while it is open
 XMfoldgateoff foldgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; turns the cascodes and followers off in power-down
-* The mirrors are short and small, which puts their poles near 100 MHz. Their offset is left to
-* the auto-zero.
+* The mirrors are short and small, so the Gm path keeps under 45 degrees of lag to about 20 MHz in
+* the normal phase. Their offset is left to the auto-zero.
 XMdiodep mirrorp mirrorp vss vss sg13_lv_nmos w=8u l=1u ng=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; eight 1 x 1 um units
 XMdioden mirrorn mirrorn vss vss sg13_lv_nmos w=8u l=1u ng=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; matches XMdiodep
 
@@ -69,8 +78,8 @@ XMpushpark vtia parkb pushdrain vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.
 * INTEGRATOR
 * XRzero puts a zero on the sense pole, both being rsil times cap_cmim, so the fast phase keeps its
 * margin. The preset switches drive store, so XRzero stays out of the preset RC.
-XRzero vref store vss rsil w=0.5u l=36u b=0 ; 500 ohm, zero near 45 MHz
-XCint store vss cap_cmim w=69.5u l=69.5u ; 7.25 pF, tau near 60 ns with the chain's gain of about 15
+XRzero vref store vss rsil w=0.5u l=43u b=0 ; 600 ohm, zero near 37 MHz
+XCint store vss cap_cmim w=69.5u l=69.5u ; 7.25 pF, tau near 67 ns at tt with the chain's gain of about 15
 
 * TIMERS
 XMtimeref tbias ib vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; one unit, timers start only once ib is there
