@@ -76,7 +76,7 @@ XMpushswitch vref park pushdrain vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0
 XMpushpark vtia parkb pushdrain vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; output to vtia while the boost settles
 
 * INTEGRATOR
-* XRzero puts a zero on the sense pole, both being rsil times cap_cmim, so the fast phase keeps its
+* XRzero puts a zero near the sense pole, both being rsil times cap_cmim, so the fast phase keeps its
 * margin. The preset switches drive store, so XRzero stays out of the preset RC.
 XRzero vref store vss rsil w=0.5u l=43u b=0 ; 600 ohm, zero near 37 MHz
 XCint store vss cap_cmim w=69.5u l=69.5u ; 7.25 pF, tau near 67 ns at tt with the chain's gain of about 15
