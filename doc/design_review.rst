@@ -123,8 +123,11 @@ the run that covers it. Where a run is not built yet, the case is on the pending
      - high
      - The ac bench's reference is the largest response. The stability bench prints the closed
        loop's peaking over the open chain in both phases, held by the project row loop_peaking.
-       The mirror poles are covered under R18.
-     - ac and stability benches at every corner.
+       The integrator's mirrors are 1 x 1 um units, whose Gm path sits 8.6 to 17 times above the
+       normal crossover and 6.1 to 12 times above the fast one, and a 600 Ohm rsil with C_int
+       cancels the sense pole (peaking 0.38 to 0.94 dB at the five corners).
+     - ac and stability benches at every corner (project row loop_peaking, at most 1 dB), and
+       the offset_loop bench's Gm-path poles in both phases.
    * - R12
      - The startup row passed with a dead bias core, since its mark came from the run's own final
        current.
@@ -164,6 +167,39 @@ the run that covers it. Where a run is not built yet, the case is on the pending
        crossings), its tail set from a local rsil reference so that its gain rises where rsil is
        low, and the TIA has a capacitor at the midpoint of Rf.
      - limiter and buffer benches, ac bench at every corner, crossing run 1.
+   * - R16
+     - The normal phase of the wake-up budget was too short, and the first cut's boost end stepped
+       the output by about 12 mV.
+     - medium
+     - The second cut's mirrors settle in 5 to 10 ns and the park after the boost is that short.
+       The boost-end step on C_int is -0.30 to +0.08 mV at the five corners.
+     - offset_loop bench (loop_step_mv) at every corner, wake row at every corner.
+   * - R17
+     - The settled-offset split rested on a wrong level spacing, and a pair large enough for a 0.44
+       mV sigma would pull the mirror poles under the crossover.
+     - high
+     - Not mended. The burst bench prints the settled offset with no mismatch at every corner
+       (-4.5 mV at tt with the second cut). The auto-zero is not built, and the second cut's small
+       mirrors raised the integrator's sigma to about 6.5 mV.
+     - burst bench (final_offset_mv), rows wake_mismatch and wake_integrator_offset (both
+       pending).
+   * - R18
+     - The integrator's Gm collapsed when hot, because its pair left saturation, and tau spanned 47
+       to 128 ns over the five corners.
+     - high
+     - The pair now keeps 69 to 276 mV over its Vdsat. Tau still spans 45 to 129 ns, since the bias
+       current is flat with temperature while the chain's gain falls by about 32% from 0 to 100 C,
+       and every current made from the kit's devices is larger at ff. Three attempts are recorded
+       in the design notes. A tau trim is not built.
+     - ac bench at every corner (row loop_tau, pending), offset_loop bench (loop_pair_vds_mv).
+   * - R20
+     - The settled offset is three systematic terms plus a random one that only an auto-zero at
+       normal bias removes.
+     - high
+     - Not mended. The auto-zero, the cut of the chain's pulse-width distortion and the fixed
+       differential are not built.
+     - burst bench (final_offset_mv) at every corner, rows wake_mismatch and
+       wake_integrator_offset, pending.
    * - A1
      - limiter2's tail leaves saturation at 1.08 V with slow NMOS (-33 mV at ss_cold, -79 mV at ss
        with bcs passives, 0 C), so it carries 1.07 to 1.38 mA against the 1.40 mA its mirror

@@ -39,9 +39,9 @@ Limiters
   to between 1.4 and 2.9 GHz (limiter benches). The bleed is now 36 um at L = 0.13 um.
 - limiter2's tail gave 0.91 mA (limiter2 bench) at 0.26 V across it, from channel-length modulation.
   It has 110 fingers in place of 100.
-- Still open: a PMOS bleed at 0.24 V Vsd has a current over gds of only about 0.8 V, so the stage
-  gain stays near 3 and the bleed's drain capacitance holds the bandwidth near 3 GHz. The active
-  inductor is then a small part of the load conductance, and the Q setting moves the peaking by less
+- In the first cut a PMOS bleed at 0.24 V Vsd had a current over gds of only about 0.8 V, so the stage
+  gain stayed near 3 and the bleed's drain capacitance held the bandwidth near 3 GHz. The active
+  inductor was a small part of the load conductance, and the Q setting moved the peaking by less
   than 0.1 dB (limiter benches: gain 2.8 and 3.2, bandwidth 3.1 to 3.3 GHz). A rework that switched
   capacitance at node g in place of Rq gave 0.7 dB of range (limiter benches on a scratch copy, not
   kept) but left feedback-resistance Q control, which the specification names, so it was not taken.
@@ -114,14 +114,78 @@ Offset loop
   referred to ground while the pair's source follows the sense common mode up with vdd, so the pair
   had 13 mV across it. The cascode's gate now hangs from vdd on a long PMOS diode, and the pair
   keeps 0.21 V there.
-- Still open: the fast phase's Gm is 3.4 times the normal one (offset_loop bench), not four. The
-  long PMOS diode that sets the cascode gate squeezes the boosted fold sources. A wider diode gives
-  3.8 times but leaves less drain margin at ff (offset_loop bench).
-- Still open: when the fast phase's current boost ends, the integrator's mirrors settle to a tenth
-  of their current and pull the output offset from about -7 mV back to -19 mV over 45 ns at tt. The
-  park on vtia only delays it, and without the park the offset goes to +25 mV (burst bench at tt on
-  a scratch copy without the park, not kept, offsets read with scripts/eye.tcl). This sets the 353
-  ns wake-up at tt, where ss_hot wakes in 278 ns (signoff run).
+- In the first cut the fast phase's Gm was 3.4 times the normal one (offset_loop bench), not four.
+  The long PMOS diode that set the cascode gate squeezed the boosted fold sources.
+- In the first cut, when the fast phase's current boost ended, the integrator's mirrors settle to a tenth
+  of their current and pulled the output offset from about -7 mV back to -19 mV over 45 ns at tt. The
+  park on vtia only delayed it (burst bench at tt on a scratch copy without the park, not kept). The
+  second cut's mirrors settle within 5 to 10 ns, and the boost-end step on C_int is under 0.3 mV at
+  the five corners (offset_loop bench).
+
+Over the corners the loop's first cut missed tau (47 to 128 ns), peaked the passband by 2 to 3 dB
+near 10 MHz, and its pair left saturation when hot. The second cut in the tree mends the last two
+and records three attempts on tau.
+
+- The cascode gate hung from vdd on a strong-inversion PMOS diode, which drifts from the pair's Vgs
+  by about 1 mV/K, so at ff_hot the pair had 46 to 76 mV across it. Two NMOS followers from the sense
+  nodes now set the cascode gate, as the pair's source is set, and the pair keeps 69 to 276 mV over
+  its Vdsat at the five corners in both phases (offset_loop bench and a scratch deck on the cell).
+- The mirrors (L = 8 um) had poles near 8 to 11 MHz, which peaked the closed loop by 2.6 dB in the
+  normal phase and 7.9 dB in the fast one at tt (stability bench). With 1 x 1 um mirror units the
+  Gm path's pole sits 8.6 to 17 times above the normal crossover and 6.1 to 12 times above the fast
+  one, and a 600 Ohm rsil in series with C_int cancels the sense pole. The peaking is 0.38 to 0.60 dB
+  in the normal phase and 0.61 to 0.94 dB in the fast one, and the phase margin 82.7 degrees or more
+  (stability bench at the five corners).
+- The small mirrors raised the integrator's input-referred random offset sigma from 1.19 to 6.5 mV
+  (40 mismatch seeds of the cell at tt on a scratch deck, not kept). Mirrors at 2 um gave 3.3 mV but
+  1.29 dB of fast-phase peaking at tt and 1.50 dB at ff_cold. The auto-zero of the design review's
+  case R20 is not built, so wake_mismatch stays pending.
+- A boost to 4.3 times the normal Gm in the fast phase gave 2.3 to 2.6 dB of peaking without the
+  zero and 1.1 to 1.3 dB with it (stability bench), so the boost is 2.6 to 2.8 times.
+- A sense shunt of 7 x 7 um lifted the sense pole but moved the settled offset at tt to -6.2 mV
+  (burst bench), so the shunt stays at 11 x 11 um.
+
+Three attempts on tau over the five corners, untrimmed (ac bench, the last two on a scratch copy):
+
+- Attempt 1, the tail mirrored from the bias block's flat current: 66.8, 73.5, 128.8, 45.0 and 85.4
+  ns at tt, ss_cold, ss_hot, ff_cold and ff_hot, a spread of 2.86.
+- Attempt 2, three reference units less a Vgs over a 57 kOhm rsil, fed to the tail through a PMOS
+  mirror: 49.3, 78.8, 88.4, 32.0 and 51.5 ns, a spread of 2.77.
+- Attempt 3, as attempt 2 with a PMOS Vsg over rsil: 63.9, 79.1, 107.2, 41.4 and 63.5 ns, a spread of
+  2.59.
+
+The limit of 53 to 88 ns needs a spread under 1.66. With this chain, 70 ns at every corner needs a
+tail current of 0.85, 1.52, 0.87 and 1.69 times that at tt at ss_cold, ss_hot, ff_cold and ff_hot:
+flat over process and rising about 1.85 times from 0 to 100 C, since the chain's gain falls by about
+32% over that range. Subtracting a falling current flattens the temperature slope but widens the
+process spread, because every current made from these devices is larger at ff. The tree keeps
+attempt 1, centred for wake-up, and loop_tau stays on the pending list. The answer that remains is
+a tau trim of a few bits on the tail, set once per part, which is not built.
+
+Layout
+------
+
+Both limiters are drawn from Magic Tcl scripts and extracted with capacitance only. The failures
+met while drawing them:
+
+- The half-unit Q switches were 0.375 um wide. The kit's generator centres a device on the 5 nm
+  grid and drew 0.38 um, 1.3% off, which LVS refuses. The netlists now have 0.38 um.
+- A rebuild read the previous run's limiter2.mag, so every device was placed twice and shorted. The
+  script deletes that file before it draws.
+- The generator's own cells broke DRC in places: pSD spacing at a gate end with no contact, Metal2
+  spacing from its gate via on narrow single fingers and on multi-finger devices at L = 0.5 um. The
+  scripts draw those contacts and vias themselves.
+- A Metal4 shield under limiter2's bypass capacitors moved the plate's capacitance from gate_p to
+  shift_p but added about 15 fF there and cost bandwidth, so it was taken out.
+- The first drawings had straight rsil bars up to 214 um long, and limiter2 covered 83,517 um2. Each
+  string is now folded into bars of about 35.5 um at one height, and limiter2 covers 20,942 um2
+  with its fast nodes as light as before. By the model each extra bar end adds 9 Ohm, about 3% on
+  a clamp string and under 2% on a level string.
+- The extracted outputs carry 18 to 24 fF against the 5 fF that the schematics estimated, most of it
+  the contact metal between fingers, and the load gates 19 to 25 fF against 3 fF, mostly the
+  bypass capacitor's bottom plate, which the netlist puts on gate_p. Each stage lost 4 to 10% of
+  its bandwidth to them (limiter benches at tt and ss_hot, schematic with wire loads against
+  extracted).
 
 Benches
 -------
