@@ -1,4 +1,7 @@
 units microns
+
+# A copy left by an earlier build would be loaded and drawn over.
+file delete limiter1.mag
 load limiter1 -force
 cellname delete (UNNAMED)
 box 0 0 0 0
@@ -6,8 +9,8 @@ box 0 0 0 0
 # FLOORPLAN
 # Every block stands on y = 0 above a channel of horizontal Metal3 tracks, one a net.
 # Terminals drop straight down to their track, gates, taps and resistor heads on Metal2 and
-# sources and drains on Metal4. The capacitors lie under the channel and rise on Metal4
-# inside the x range of a resistor array, where nothing drops on Metal4 from above.
+# sources and drains on Metal4. The capacitors lie above the row and come down on Metal4
+# inside the x range of a resistor array, where nothing else runs on Metal4.
 set cursor 0.0
 set drops {}
 set rises {}
@@ -225,41 +228,136 @@ proc bridge {a b y} {
 }
 
 # Both heads of a dummy go to its ring, so the dummy is shorted.
-proc dummy {name l x} {
-    foreach head [bar $name $l $x 0] side {-1 1} {
+proc dummy {name l x y0} {
+    foreach head [bar $name $l $x $y0] side {-1 1} {
         lassign $head xh yh
-        set ye [expr {$side < 0 ? 0 : $yh + 0.86}]
+        set ye [expr {$side < 0 ? $y0 : $yh + 0.86}]
         rect metal1 [expr {$xh - 0.23}] [expr {min($yh, $ye) - 0.08}] [expr {$xh + 0.23}] [expr {max($yh, $ye) + 0.08}]
     }
 }
 
 # Ring of an array to vss, from its lower left corner
-proc ring_drop {x} {
-    pad metal1 $x 0
-    cut via1 $x 0
-    drop vss metal2 $x 0
+proc ring_drop {x y} {
+    pad metal1 $x $y
+    cut via1 $x $y
+    drop vss metal2 $x $y
+}
+
+# ARRAYS
+# Every long resistor is folded into bars of about 35.5 um, so the arrays are short and wide
+# and share one height. An array is a row of bars between two dummies in one ring, with its
+# lower edge at y_array. The columns are given left to right as pairs of name and length,
+# and a bar of another length than its neighbour stands apart from it.
+set y_array 2.0
+set bar_column [dict create]
+set bar_heads [dict create]
+
+proc resistor_array {tag columns} {
+    set y0 $::y_array
+    set x [expr {$::cursor + $::column / 2.0}]
+    ring_drop [expr {$x - $::column / 2.0}] $y0
+    set previous [lindex $columns 0 1]
+    dummy ${tag}_dummy_left $previous $x $y0
+    set index 0
+    foreach item $columns {
+        lassign $item name length
+        set x [expr {$x + $::column + ($length != $previous ? $::apart : 0)}]
+        set previous $length
+        dict set ::bar_column $name $index
+        dict set ::bar_heads $name [bar $name $length $x $y0]
+        incr index
+    }
+    set x [expr {$x + $::column}]
+    dummy ${tag}_dummy_right $previous $x $y0
+    set ::cursor [expr {$x + $::column / 2.0}]
+    return [expr {$x - $::column / 2.0}]
+}
+
+proc head {name end} {
+    return [lindex [dict get $::bar_heads $name] [expr {$end eq "top" ? 1 : 0}]]
+}
+
+# STRINGS
+# A string enters its first bar at the lower head and joins the bars in the order given, at
+# alternate ends. Bars side by side join on Metal2; others are bridged on Metal3 over the
+# array (upper ends) or under it (lower ends), each bridge on the first line that is free
+# along its span.
+proc strings {list} {
+    set bridges {}
+    set top_heads {}
+    foreach names $list {
+        foreach name $names {
+            lappend top_heads [lindex [head $name top] 1]
+        }
+        for {set k 0} {$k < [llength $names] - 1} {incr k} {
+            set a [lindex $names $k]
+            set b [lindex $names [expr {$k + 1}]]
+            set end [expr {$k % 2 ? "bottom" : "top"}]
+            if {abs([dict get $::bar_column $a] - [dict get $::bar_column $b]) == 1} {
+                link [head $a $end] [head $b $end]
+            } else {
+                lappend bridges [list $end [head $a $end] [head $b $end]]
+            }
+        }
+    }
+    set y_over [expr {[tcl::mathfunc::max {*}$top_heads] + 1.6}]
+    set y_under [expr {$::y_array - 1.0}]
+    set lines [dict create top {} bottom {}]
+    foreach item $bridges {
+        lassign $item end a b
+        set low [expr {min([lindex $a 0], [lindex $b 0]) - 0.6}]
+        set high [expr {max([lindex $a 0], [lindex $b 0]) + 0.6}]
+        set taken [dict get $lines $end]
+        for {set line 0} {$line < [llength $taken]} {incr line} {
+            set free 1
+            foreach span [lindex $taken $line] {
+                if {$low < [lindex $span 1] && [lindex $span 0] < $high} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                break
+            }
+        }
+        if {$line == [llength $taken]} {
+            lappend taken {}
+        }
+        lset taken $line [concat [lindex $taken $line] [list [list $low $high]]]
+        dict set lines $end $taken
+        if {$end eq "top"} {
+            set y [expr {$y_over + 0.6 * $line}]
+        } else {
+            set y [expr {$y_under - 0.6 * $line}]
+            if {$y < $::track_top + 1.0} {
+                error "no room under the array for bridge line $line"
+            }
+        }
+        bridge $a $b $y
+    }
 }
 
 # CMIM
-# The plate lies under the channel with its top edge at y_top. The bottom plate (Metal5) leaves
-# by a tab at x_bottom, the top plate by a TopMetal1 strap to a via stack at x_top.
-proc cap {name side top bottom x_left y_top x_top x_bottom} {
+# The plate lies over an array or above the device row with its lower edge at y_bottom. The
+# bottom plate (Metal5) leaves downwards by a tab at x_bottom, the top plate by a TopMetal1
+# strap to a via stack at x_top, and both rise on Metal4 inside the x range of an array.
+proc cap {name side top bottom x_left y_bottom x_top x_bottom} {
     spot
     magic::gencell sg13g2::cap_cmim $name w $side l $side
     select cell $name
     lassign [box values] x0 y0 x1 y1
     set height [expr {$y1 - $y0}]
-    move to $x_left [expr {$y_top - $height}]
+    move to $x_left $y_bottom
     select clear
-    set centre [expr {$y_top - $height / 2.0}]
+    set centre [expr {$y_bottom + $height / 2.0}]
 
-    rect metal5 [expr {$x_bottom - 0.3}] [expr {$y_top - 0.3}] [expr {$x_bottom + 0.3}] [expr {$y_top + 1.0}]
-    cut via4 $x_bottom [expr {$y_top + 0.7}]
-    rect metal4 [expr {$x_bottom - 0.1}] [expr {$y_top + 0.55}] [expr {$x_bottom + 0.1}] [expr {$y_top + 0.85}]
-    rise $bottom $x_bottom [expr {$y_top + 0.7}]
+    rect metal5 [expr {$x_bottom - 0.3}] [expr {$y_bottom - 1.0}] [expr {$x_bottom + 0.3}] [expr {$y_bottom + 0.3}]
+    cut via4 $x_bottom [expr {$y_bottom - 0.7}]
+    rect metal4 [expr {$x_bottom - 0.1}] [expr {$y_bottom - 0.85}] [expr {$x_bottom + 0.1}] [expr {$y_bottom - 0.55}]
+    rise $bottom $x_bottom [expr {$y_bottom - 0.7}]
 
-    set y_stack [expr {$y_top + 2.4}]
-    rect metal6 [expr {$x_top - 0.9}] $centre [expr {$x_top + 0.9}] [expr {$y_stack + 0.82}]
+    set y_stack [expr {$y_bottom - 2.4}]
+    rect metal6 [expr {$x_top - 0.9}] [expr {$y_stack - 0.82}] [expr {$x_top + 0.9}] $centre
     spot
     magic::gencell sg13g2::via ${name}_top metalbot metal4 metaltop metal6
     select cell ${name}_top
@@ -270,30 +368,25 @@ proc cap {name side top bottom x_left y_top x_top x_bottom} {
 }
 
 # DIVIDER
-# Ten bars in a snake between dummies, every tap at the lower end.
-set x [expr {$cursor + $column / 2.0}]
-ring_drop [expr {$x - $column / 2.0}]
-dummy Xtarget_dummy_left 178 $x
+# Ten bars above thirty-eight in one snake between dummies, every tap at the lower end. All
+# bars are about as long, so the ratio holds with the heads' resistance too.
+set columns {}
+for {set k 1} {$k <= 10} {incr k} {
+    lappend columns [list Xtarget_top_$k 35.6]
+}
+for {set k 1} {$k <= 38} {incr k} {
+    lappend columns [list Xtarget_bottom_$k 35.16]
+}
 set divider_left $cursor
-set heads {}
-foreach {name l} {Xtarget_top1 178 Xtarget_top2 178 Xtarget_bottom1 167 Xtarget_bottom2 167
-    Xtarget_bottom3 167 Xtarget_bottom4 167 Xtarget_bottom5 167 Xtarget_bottom6 167
-    Xtarget_bottom7 167 Xtarget_bottom8 167} {
-    set x [expr {$x + $column + ($name eq "Xtarget_bottom1" ? $apart : 0)}]
-    lappend heads [bar $name $l $x 0]
+set divider_right [resistor_array Xtarget $columns]
+set snake {}
+foreach item $columns {
+    lappend snake [lindex $item 0]
 }
-set x [expr {$x + $column}]
-dummy Xtarget_dummy_right 167 $x
-set cursor [expr {$x + $column / 2.0}]
-foreach {a b} {0 1 2 3 4 5 6 7 8 9} {
-    link [lindex $heads $a 1] [lindex $heads $b 1]
-}
-foreach {a b} {1 2 3 4 5 6 7 8} {
-    link [lindex $heads $a 0] [lindex $heads $b 0]
-}
-head_drop vdd [lindex $heads 0 0]
-head_drop target [lindex $heads 1 0]
-head_drop target_foot [lindex $heads 9 0]
+strings [list $snake]
+head_drop vdd [head Xtarget_top_1 bottom]
+head_drop target [head Xtarget_top_10 bottom]
+head_drop target_foot [head Xtarget_bottom_38 bottom]
 gap 1.5
 
 # DROP SERVO, SHIFT SERVO AND POWER-DOWN
@@ -331,6 +424,41 @@ mos Xpark_feed_gate sg13_lv_pmos 1 0.13 1 en_loc feed_gate vdd
 mos Xpark_inject_gate sg13_lv_pmos 1 0.13 1 en_loc inject_gate vdd
 ring pmos
 
+gap 0.5
+
+# CLAMP ARRAY
+# Six bars for each clamp resistor, 48 in common centroid (p n n p) from the right. Each string
+# goes out to the left on every other bar of its side and comes back on the rest, so the top
+# and shift ends of both sides sit at the right, beside the Q switches.
+set columns {}
+for {set index 0} {$index < 48} {incr index} {
+    lappend columns {}
+}
+foreach side {p n} first {0 1} last {3 2} {
+    set visits {}
+    for {set r $first} {$r < 48} {incr r 4} {
+        lappend visits $r
+    }
+    for {set r [expr {44 + $last}]} {$r >= 0} {incr r -4} {
+        lappend visits $r
+    }
+    set clamp_$side {}
+    set number 0
+    foreach r $visits {
+        incr number
+        set name Xclamp[expr {($number - 1) / 6 + 1}]_${side}_[expr {($number - 1) % 6 + 1}]
+        lset columns [expr {47 - $r}] [list $name 35.67]
+        lappend clamp_$side $name
+    }
+}
+resistor_array Xclamp $columns
+strings [list $clamp_p $clamp_n]
+foreach side {p n} {
+    head_drop top_$side [head [lindex [set clamp_$side] 0] bottom]
+    head_drop shift_$side [head [lindex [set clamp_$side] end] bottom]
+}
+gap 0.5
+
 # Q SWITCHES AND SHIFT INJECTION
 # Beside the clamp ends of the Q array. The switches step their drops apart, since each one
 # bridges the clamp and the shift node.
@@ -348,73 +476,25 @@ mos Xinject_n sg13_lv_pmos 2.2 0.5 5 inject_gate vdd shift_n
 ring pmos
 gap 0.5
 
-# Q ARRAY
-# Clamp bars in common centroid (p n n p p n n p) between the shift and level columns of
-# both sides. Each level string runs up one column (level1, level2) and down the next
-# (level3) to the load gate at the lower end, so shift and gate meet the channel.
-set x [expr {$cursor + $column / 2.0}]
-ring_drop [expr {$x - $column / 2.0}]
-dummy Xq_dummy_left 214 $x
-set q_left $cursor
-set clamp [dict create]
-foreach {name} {Xclamp1_p Xclamp1_n Xclamp2_n Xclamp2_p Xclamp3_p Xclamp3_n Xclamp4_n Xclamp4_p} {
-    set x [expr {$x + $column}]
-    dict set clamp $name [bar $name 214 $x 0]
+# LEVEL ARRAY
+# Two bars for each level resistor, p n n p three times. The strings run left to right, from
+# the shift node beside the Q switches to the load gate beside the sinks.
+set columns {}
+set level_p {}
+set level_n {}
+foreach side {p n n p p n n p p n n p} {
+    set number [llength [set level_$side]]
+    set name Xlevel[expr {$number / 2 + 1}]_${side}_[expr {$number % 2 + 1}]
+    lappend level_$side $name
+    lappend columns [list $name 35.5]
 }
-set x [expr {$x + $column + $apart}]
-set level [dict create]
-dict set level Xlevel1_p [bar Xlevel1_p 71 $x 0]
-dict set level Xlevel2_p [bar Xlevel2_p 71 $x 73.12]
-set x [expr {$x + $column}]
-dict set level Xlevel1_n [bar Xlevel1_n 71 $x 0]
-dict set level Xlevel2_n [bar Xlevel2_n 71 $x 73.12]
-set x [expr {$x + $column}]
-dict set level Xlevel3_n [bar Xlevel3_n 71 $x 0]
-set x [expr {$x + $column}]
-dict set level Xlevel3_p [bar Xlevel3_p 71 $x 0]
-set x [expr {$x + $column + $apart}]
-dummy Xq_dummy_right 214 $x
-set cursor [expr {$x + $column / 2.0}]
-set q_right $cursor
-
-proc head {table name end} {
-    return [lindex [dict get $table $name] [expr {$end eq "top" ? 1 : 0}]]
-}
-set y_over [expr {[lindex [head $clamp Xclamp1_p top] 1] + 1.6}]
-set y_under -1.0
-
-# clamp strings
-bridge [head $clamp Xclamp1_p top] [head $clamp Xclamp2_p top] $y_over
-link [head $clamp Xclamp2_p bottom] [head $clamp Xclamp3_p bottom]
-bridge [head $clamp Xclamp3_p top] [head $clamp Xclamp4_p top] $y_over
-link [head $clamp Xclamp1_n top] [head $clamp Xclamp2_n top]
-bridge [head $clamp Xclamp2_n bottom] [head $clamp Xclamp3_n bottom] $y_under
-link [head $clamp Xclamp3_n top] [head $clamp Xclamp4_n top]
-head_drop top_p [head $clamp Xclamp1_p bottom]
-head_drop top_n [head $clamp Xclamp1_n bottom]
-link [head $clamp Xclamp4_p bottom] [head $level Xlevel1_p bottom]
-head_drop shift_p [head $clamp Xclamp4_p bottom]
-head_drop shift_n [head $clamp Xclamp4_n bottom]
-head_drop shift_n [head $level Xlevel1_n bottom]
-
-# level strings
+set level_left $cursor
+set level_right [resistor_array Xlevel $columns]
+strings [list $level_p $level_n]
 foreach side {p n} {
-    link [head $level Xlevel1_$side top] [head $level Xlevel2_$side bottom]
+    head_drop shift_$side [head [lindex [set level_$side] 0] bottom]
+    head_drop gate_$side [head [lindex [set level_$side] end] bottom]
 }
-lassign [head $level Xlevel2_n top] xa ya
-lassign [head $level Xlevel3_n top] xb yb
-link [list $xa $ya] [list $xb $ya]
-link [list $xb $ya] [list $xb $yb]
-lassign [head $level Xlevel2_p top] xa ya
-lassign [head $level Xlevel3_p top] xb yb
-set y_level [expr {$ya + 1.6}]
-rect metal2 [expr {$xa - 0.1}] [expr {$ya - 0.15}] [expr {$xa + 0.1}] [expr {$y_level + 0.15}]
-cut via2 $xa $y_level
-rect metal3 [expr {$xa - 0.15}] [expr {$y_level - 0.1}] [expr {$xb + 0.1}] [expr {$y_level + 0.1}]
-rect metal3 [expr {$xb - 0.1}] [expr {$yb - 0.15}] [expr {$xb + 0.1}] [expr {$y_level + 0.1}]
-cut via2 $xb $yb
-head_drop gate_p [head $level Xlevel3_p bottom]
-head_drop gate_n [head $level Xlevel3_n bottom]
 gap 1.5
 
 # LOAD GATES
@@ -456,13 +536,14 @@ mos Xerror_b2 sg13_lv_nmos 1 0.13 1 outn error_b error_tail
 ring nmos
 
 # CAPACITORS
-# Under the channel, each rising inside the x range of an array
-set y_cap [expr {$track_top - [llength $order] * $track_pitch - 3.0}]
-set q_middle [expr {($q_left + $q_right) / 2.0}]
-cap Xbypass_p 20 shift_p gate_p [expr {$q_middle - 16.7}] $y_cap [expr {$q_middle - 0.5}] [expr {$q_middle + 3.5}]
-cap Xbypass_n 20 shift_n gate_n [expr {$q_middle + 7.5}] $y_cap [expr {$q_middle + 11.5}] [expr {$q_middle + 8.5}]
-cap Xsink_cap 19 vsink vss [expr {$divider_left - 8.0}] $y_cap [expr {$divider_left + 3.0}] [expr {$divider_left + 9.0}]
-cap Xerror_cap 10 bias_p vss [expr {$divider_left + 13.6}] $y_cap [expr {$divider_left + 17.0}] [expr {$divider_left + 21.0}]
+# The bypass capacitors sit side by side above the level array and rise inside it, the servo
+# capacitors above the divider.
+set level_middle [expr {($level_left + $level_right) / 2.0}]
+set y_cap [expr {$y_array + 6.0}]
+cap Xbypass_p 20 shift_p gate_p [expr {$level_middle - 21.7}] $y_cap [expr {$level_middle - 3.0}] [expr {$level_middle - 7.0}]
+cap Xbypass_n 20 shift_n gate_n [expr {$level_middle + 0.5}] $y_cap [expr {$level_middle + 3.0}] [expr {$level_middle + 7.0}]
+cap Xsink_cap 19 vsink vss [expr {$divider_left + 8.0}] $y_cap [expr {$divider_left + 19.0}] [expr {$divider_left + 13.0}]
+cap Xerror_cap 10 bias_p vss [expr {$divider_left + 32.0}] $y_cap [expr {$divider_left + 37.0}] [expr {$divider_left + 34.0}]
 
 # CHANNEL
 set span [dict create]
@@ -507,7 +588,7 @@ foreach item $rises {
             error "rise of $net at $x meets a drop at $other"
         }
     }
-    rect metal4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
+    rect metal4 [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
     cut via3 $x $yt
 }
 
