@@ -540,8 +540,8 @@ ring nmos
 # capacitors above the divider.
 set level_middle [expr {($level_left + $level_right) / 2.0}]
 set y_cap [expr {$y_array + 6.0}]
-cap Xbypass_p 20 shift_p gate_p [expr {$level_middle - 21.7}] $y_cap [expr {$level_middle - 3.0}] [expr {$level_middle - 7.0}]
-cap Xbypass_n 20 shift_n gate_n [expr {$level_middle + 0.5}] $y_cap [expr {$level_middle + 3.0}] [expr {$level_middle + 7.0}]
+cap Xbypass_p 20 shift_p gate_p [expr {$level_middle - 22.7}] $y_cap [expr {$level_middle - 4.0}] [expr {$level_middle - 8.0}]
+cap Xbypass_n 20 shift_n gate_n [expr {$level_middle + 1.5}] $y_cap [expr {$level_middle + 4.0}] [expr {$level_middle + 8.0}]
 cap Xsink_cap 19 vsink vss [expr {$divider_left + 8.0}] $y_cap [expr {$divider_left + 19.0}] [expr {$divider_left + 13.0}]
 cap Xerror_cap 10 bias_p vss [expr {$divider_left + 32.0}] $y_cap [expr {$divider_left + 37.0}] [expr {$divider_left + 34.0}]
 
