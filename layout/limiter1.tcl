@@ -427,20 +427,18 @@ ring pmos
 gap 0.5
 
 # CLAMP ARRAY
-# Six bars for each clamp resistor, 48 in common centroid (p n n p) from the right. Each string
-# goes out to the left on every other bar of its side and comes back on the rest, so the top
-# and shift ends of both sides sit at the right, beside the Q switches.
+# Six bars for each clamp resistor, 48 in common centroid (p n n p) from the right, in one snake
+# a side. The top ends sit at the right, beside the Q switches, and the shift ends at the left.
+# Every joint of the string loads the output through the series switch, so the string takes
+# the shortest joints (half of them Metal2 links) and the shift node the long track instead.
 set columns {}
 for {set index 0} {$index < 48} {incr index} {
     lappend columns {}
 }
-foreach side {p n} first {0 1} last {3 2} {
+foreach side {p n} first {0 1} {
     set visits {}
     for {set r $first} {$r < 48} {incr r 4} {
-        lappend visits $r
-    }
-    for {set r [expr {44 + $last}]} {$r >= 0} {incr r -4} {
-        lappend visits $r
+        lappend visits $r [expr {$r + 3 - 2 * $first}]
     }
     set clamp_$side {}
     set number 0
