@@ -248,7 +248,7 @@ proc ring_drop {x y} {
 # and share one height. An array is a row of bars between two dummies in one ring, with its
 # lower edge at y_array. The columns are given left to right as pairs of name and length,
 # and a bar of another length than its neighbour stands apart from it.
-set y_array 2.0
+set y_array 0.0
 set bar_column [dict create]
 set bar_heads [dict create]
 
