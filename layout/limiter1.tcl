@@ -279,8 +279,8 @@ proc head {name end} {
 
 # STRINGS
 # A string enters its first bar at the lower head and joins the bars in the order given, at
-# alternate ends. Bars side by side join on Metal2; others are bridged on Metal3 over the
-# array (upper ends) or under it (lower ends), each bridge on the first line that is free
+# alternate ends. Bars side by side join on Metal2, and others are bridged on Metal3 over
+# the array (upper ends) or under it (lower ends), each bridge on the first line that is free
 # along its span.
 proc strings {list} {
     set bridges {}
@@ -340,7 +340,8 @@ proc strings {list} {
 # CMIM
 # The plate lies over an array or above the device row with its lower edge at y_bottom. The
 # bottom plate (Metal5) leaves downwards by a tab at x_bottom, the top plate by a TopMetal1
-# strap to a via stack at x_top, and both rise on Metal4 inside the x range of an array.
+# strap to a via stack at x_top, and both go down to the channel on Metal4 inside the x range
+# of an array.
 proc cap {name side top bottom x_left y_bottom x_top x_bottom} {
     spot
     magic::gencell sg13g2::cap_cmim $name w $side l $side
@@ -378,7 +379,7 @@ for {set k 1} {$k <= 38} {incr k} {
     lappend columns [list Xtarget_bottom_$k 35.16]
 }
 set divider_left $cursor
-set divider_right [resistor_array Xtarget $columns]
+resistor_array Xtarget $columns
 set snake {}
 foreach item $columns {
     lappend snake [lindex $item 0]
@@ -458,8 +459,8 @@ foreach side {p n} {
 gap 0.5
 
 # Q SWITCHES AND SHIFT INJECTION
-# Beside the clamp ends of the Q array. The switches step their drops apart, since each one
-# bridges the clamp and the shift node.
+# Between the top ends of the clamp array and the level array. The switches step their drops
+# apart, since each one bridges the top and the shift node.
 group
 set spread 0.8
 foreach side {p n} {
@@ -534,12 +535,13 @@ mos Xerror_b2 sg13_lv_nmos 1 0.13 1 outn error_b error_tail
 ring nmos
 
 # CAPACITORS
-# The bypass capacitors sit side by side above the level array and rise inside it, the servo
-# capacitors above the divider.
+# The bypass capacitors sit side by side above the level array and come down inside it, each
+# shift plate near the shift ends of the level strings and each gate plate near the gate ends.
+# The servo capacitors sit above the divider.
 set level_middle [expr {($level_left + $level_right) / 2.0}]
 set y_cap [expr {$y_array + 6.0}]
-cap Xbypass_p 20 shift_p gate_p [expr {$level_middle - 22.7}] $y_cap [expr {$level_middle - 4.0}] [expr {$level_middle - 8.0}]
-cap Xbypass_n 20 shift_n gate_n [expr {$level_middle + 1.5}] $y_cap [expr {$level_middle + 4.0}] [expr {$level_middle + 8.0}]
+cap Xbypass_p 20 shift_p gate_p [expr {$level_middle - 22.7}] $y_cap [expr {$level_middle - 12.0}] [expr {$level_middle - 2.5}]
+cap Xbypass_n 20 shift_n gate_n [expr {$level_middle + 1.5}] $y_cap [expr {$level_middle + 3.0}] [expr {$level_middle + 12.0}]
 cap Xsink_cap 19 vsink vss [expr {$divider_left + 8.0}] $y_cap [expr {$divider_left + 19.0}] [expr {$divider_left + 13.0}]
 cap Xerror_cap 10 bias_p vss [expr {$divider_left + 32.0}] $y_cap [expr {$divider_left + 37.0}] [expr {$divider_left + 34.0}]
 
