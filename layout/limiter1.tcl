@@ -252,10 +252,12 @@ set y_array 0.0
 set bar_column [dict create]
 set bar_heads [dict create]
 
-proc resistor_array {tag columns} {
+proc resistor_array {tag columns {tie 1}} {
     set y0 $::y_array
     set x [expr {$::cursor + $::column / 2.0}]
-    ring_drop [expr {$x - $::column / 2.0}] $y0
+    if {$tie} {
+        ring_drop [expr {$x - $::column / 2.0}] $y0
+    }
     set previous [lindex $columns 0 1]
     dummy ${tag}_dummy_left $previous $x $y0
     set index 0
@@ -369,17 +371,19 @@ proc cap {name side top bottom x_left y_bottom x_top x_bottom} {
 }
 
 # DIVIDER
-# Ten bars above thirty-eight in one snake between dummies, every tap at the lower end. All
-# bars are about as long, so the ratio holds with the heads' resistance too.
+# Ten bars above thirteen in one snake between dummies, with the vdd and target taps at the lower
+# end. The other 25 bars of the lower part stand above the servo groups and are drawn with them.
+# All bars are about as long, so the ratio holds with the heads' resistance too.
 set columns {}
 for {set k 1} {$k <= 10} {incr k} {
     lappend columns [list Xtarget_top_$k 35.6]
 }
-for {set k 1} {$k <= 38} {incr k} {
+for {set k 1} {$k <= 13} {incr k} {
     lappend columns [list Xtarget_bottom_$k 35.16]
 }
 set divider_left $cursor
 resistor_array Xtarget $columns
+set divider_right $cursor
 set snake {}
 foreach item $columns {
     lappend snake [lindex $item 0]
@@ -387,7 +391,6 @@ foreach item $columns {
 strings [list $snake]
 head_drop vdd [head Xtarget_top_1 bottom]
 head_drop target [head Xtarget_top_10 bottom]
-head_drop target_foot [head Xtarget_bottom_38 bottom]
 gap 1.5
 
 # DROP SERVO, SHIFT SERVO AND POWER-DOWN
@@ -424,6 +427,42 @@ mos Xinject_master sg13_lv_pmos 1 0.5 1 inject_gate inject_gate vdd
 mos Xpark_feed_gate sg13_lv_pmos 1 0.13 1 en_loc feed_gate vdd
 mos Xpark_inject_gate sg13_lv_pmos 1 0.13 1 en_loc inject_gate vdd
 ring pmos
+
+# DIVIDER, UPPER PART
+# Above the servo groups, clear of their wells. The string comes over from the lower part at
+# the top, snakes back to the left and leaves on Metal3 under the bars for a corridor beside
+# the lower part, where target_foot drops to the channel. The ring is tied across the corridor
+# on Metal1, since a drop of its own would cross the transistors.
+set y_upper 5.0
+set below $cursor
+set cursor [expr {$divider_right + 2.0}]
+set upper_left $cursor
+set y_array $y_upper
+set columns {}
+for {set k 38} {$k >= 14} {incr k -1} {
+    lappend columns [list Xtarget_bottom_$k 35.16]
+}
+resistor_array Xtarget_upper $columns 0
+set snake {}
+foreach item $columns {
+    lappend snake [lindex $item 0]
+}
+strings [list $snake]
+set y_array 0.0
+set cursor $below
+
+set tops {}
+foreach item $columns {
+    lappend tops [lindex [head [lindex $item 0] top] 1]
+}
+bridge [head Xtarget_bottom_13 top] [head Xtarget_bottom_14 top] [expr {[tcl::mathfunc::max {*}$tops] + 1.6}]
+
+set corridor [expr {$divider_right + 0.9}]
+set y_escape [expr {$y_upper - 1.0}]
+lassign [head Xtarget_bottom_38 bottom] xf yf
+bridge [list $xf $yf] [list $corridor $y_escape] $y_escape
+drop target_foot metal2 $corridor $y_escape
+rect metal1 [expr {$divider_right - 0.15}] [expr {$y_upper - 0.15}] [expr {$upper_left + 0.15}] [expr {$y_upper + 0.15}]
 
 gap 0.5
 
