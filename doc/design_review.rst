@@ -255,3 +255,32 @@ the run that covers it. Where a run is not built yet, the case is on the pending
      - low
      - Not mended. The TIA keeps 1.84 GHz and 65 degrees there.
      - tia bench in crossing run 1.
+   * - L1
+     - The loop settles the buffer's output to the integrator's own input offset. With 1 x 1 um
+       mirror units its sigma is 4.55 mV (60 mismatch copies of the cell at tt), 16 of 60 copies
+       lie outside 5 mV, and all six seeds of the chain at ss, 1.08 V, 100 C settle 6.8 to 13.6
+       mV off.
+     - high
+     - Not mended. Larger mirrors lower the sigma but lift the peaking over 1 dB (design notes).
+       The auto-zero at normal bias is the fix and is not built.
+     - burst bench with mismatch (row wake_mismatch) and with a three-sigma integrator offset (row
+       wake_integrator_offset), both pending.
+   * - L2
+     - The fast phase takes 80% of its tail and fold current from separate boost devices, so its
+       offset is another random value (sigma 6.0 mV), and two of six seeds at ss, 1.08 V, 100 C
+       drifted about 10 mV after the handover, over about 120 ns.
+     - medium
+     - Not mended. The boost would raise the reference through the same devices instead.
+     - burst bench with mismatch (row wake_mismatch, pending).
+   * - L3
+     - The untrimmed tau spread of 45 to 129 ns is outside 53 to 88 ns. At 45 ns PRBS7's longest
+       run droops 11.7%, and at 129 ns the settling alone passes 500 ns.
+     - medium
+     - Not mended. Three attempts are in the design notes. A tau trim is the answer that remains.
+     - ac bench at every corner (row loop_tau, pending), burst bench (wake at every corner).
+   * - L4
+     - The park after the boost is 3.6 to 12.6 ns over the corners and vanishes in 2 of 200
+       mismatch copies at the slow corner, though without it the output moves only about 1.4 mV.
+     - low
+     - Not mended. The comment gives the corner range.
+     - offset_loop bench (park_ns at every corner).
