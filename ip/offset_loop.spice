@@ -60,8 +60,8 @@ XMdiodep mirrorp mirrorp vss vss sg13_lv_nmos w=8u l=1u ng=8 as=2.4p ad=2.4p ps=
 XMdioden mirrorn mirrorn vss vss sg13_lv_nmos w=8u l=1u ng=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; matches XMdiodep
 
 * OUTPUT
-* The outputs park on vtia for 4 to 13 ns over the corners after the boost ends, so the settling of the mirrors does
-* not reach C_int. pgate has no power-down pull-up, so it starts near its working point.
+* The outputs park on vtia for 4 to 13 ns after the boost ends, so the settling of the mirrors
+* does not reach C_int. pgate has no power-down pull-up, so it starts near its working point.
 XMpull pullsource mirrorp vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; one unit, the ratio 1/8 sets Gm
 XMpullcascode pulldrain cascode pullsource vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; halo devices have a low output resistance even when long
 XMpullswitch vref parkb pulldrain vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; output to vref
