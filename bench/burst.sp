@@ -24,6 +24,10 @@ cloadn outn 0 100f
 
 .save v(outp) v(outn)
 
+* KLU factors the extracted limiters' coupled matrix about five times faster than the default
+* solver. The bench runs no .noise, which KLU breaks.
+.option klu
+
 .control
 * An offset on one side of the integrator's input pair, for the wake-up with a three-sigma
 * integrator. Left alone at zero, so a mismatch sample keeps its own draw there.

@@ -25,6 +25,9 @@ cloadn outn 0 100f
 
 .save v(vdd) v(xdut.xcore.lim1p) v(xdut.xcore.lim1n) v(xdut.xcore.lim2p) v(xdut.xcore.lim2n)
 
+* KLU factors the extracted limiters' coupled matrix several times faster than the default solver.
+.option klu
+
 .control
 * Each setting's operating point is taken from the end of a transient, since a failed
 * operating point would fall back to a transient one without a word.

@@ -47,6 +47,9 @@ xprobe_n probe_out_n probe_gate_n aux aux sg13_lv_pmos w=12u l=0.13u ng=6 as=3.6
 
 .save v(vdd) v(outp) v(outn) v(drive_p) v(drive_n) i(vdd)
 
+* KLU factors the extracted limiters' coupled matrix several times faster than the default solver.
+.option klu
+
 .control
 setplot const
 let drop_max = 0

@@ -56,6 +56,9 @@ xprobe_tail probe_tail ib_lim2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.6p ad=0.6p
 
 .save v(vdd) v(outp) v(outn) v(inp) v(inn) i(vdd)
 
+* KLU factors the extracted limiters' coupled matrix several times faster than the default solver.
+.option klu
+
 .control
 setplot const
 let drop_max = 0

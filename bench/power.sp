@@ -22,6 +22,9 @@ cloadn outn 0 100f
 
 .save i(vdd)
 
+* KLU factors the extracted limiters' coupled matrix several times faster than the default solver.
+.option klu
+
 .tran 20p 200n
 .meas tran supply_current avg i(vdd) from=120n to=200n
 .meas tran power_mw param='-supply_current * vdd * 1e3'

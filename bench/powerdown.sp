@@ -30,6 +30,9 @@ cloadn outn 0 100f
 .save i(vdd) i(vbias) i(vtia) i(vlim1) i(vlim2) i(vbuf) i(vloop)
 
 * Leakage is taken from a transient, because a failed operating point would fall back silently.
+* KLU factors the extracted limiters' coupled matrix several times faster than the default solver.
+.option klu
+
 .tran 1n 2u
 .meas tran supply_current avg i(vdd) from=1.8u to=2u
 .meas tran ipd_ua param='-supply_current * 1e6'

@@ -37,6 +37,9 @@ cloadn outn 0 100f
 
 .save v(xdut.vtia) v(vref) v(vref_in) v(outp) v(outn)
 
+* KLU factors the extracted limiters' coupled matrix several times faster than the default solver.
+.option klu
+
 .control
 * TIA loop: closed-loop Q read where the phase has turned by 90 degrees, then the phase margin
 * of the equivalent two-pole loop

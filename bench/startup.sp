@@ -29,6 +29,9 @@ cloadn outn 0 100f
 
 .save i(vdd) i(vbias) i(vbuf)
 
+* KLU factors the extracted limiters' coupled matrix several times faster than the default solver.
+.option klu
+
 .control
 * ENABLE AFTER THE SUPPLY HAS SETTLED
 tran 0.2n 500n

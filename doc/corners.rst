@@ -55,9 +55,9 @@ shortest bench once at each crossing, outside CI, with ``make crossings``, which
      - 0 C
      - typical
 
-Run 1 is ``make crossings`` with ``-j 2`` and without the offset_loop bench, on the tree at the
-commit that adds this file. The offset_loop bench is in run 2, below, on the offset loop's second
-cut.
+Run 1 is ``make crossings`` with ``-j 2`` and without the offset_loop bench, before the limiters
+were drawn. The offset_loop bench is in run 2, below, on the offset loop's second cut. The
+crossings were not run on the extracted limiters.
 
 TIA, bias and buffer
 --------------------
@@ -212,8 +212,86 @@ list. At ss_bcs_hot and fs_low_hot the margin is between 30 and 35 mV. The Q ran
 devices the setting moves the bandwidth (1.45 to 1.91 GHz for limiter1 at ff_wcs_cold) and not the
 peaking.
 
+Offset loop
+-----------
+
+Run 2 is the offset_loop bench alone at the crossings (``signoff sim bench/crossings.toml
+offset_loop`` with the crossing corners and ``-j 2``), on the loop's second cut.
+
+.. list-table:: offset_loop bench, run 2
+   :header-rows: 1
+
+   * - Crossing
+     - Pair Vds (mV)
+     - Gm normal / fast (uS)
+     - Gm-path pole normal / fast (MHz)
+     - Boost-end step (mV)
+     - Park (ns)
+     - Power-down (uA)
+   * - ss_bcs_cold
+     - 375
+     - 6.54 / 18.5
+     - 25.1 / 47.9
+     - 0.09
+     - 3.5
+     - 0.000
+   * - ss_bcs_hot
+     - 290
+     - 5.61 / 14.9
+     - 21.0 / 39.3
+     - 0.04
+     - 5.9
+     - 0.013
+   * - ff_wcs_cold
+     - 292
+     - 8.07 / 22.0
+     - 29.3 / 53.1
+     - -0.14
+     - 9.8
+     - 0.016
+   * - ff_low_hot
+     - 204
+     - 6.33 / 16.4
+     - 22.6 / 41.2
+     - -0.21
+     - 7.6
+     - 0.171
+   * - ss_high_cold
+     - 378
+     - 7.03 / 19.8
+     - 28.2 / 50.8
+     - -0.02
+     - 8.5
+     - 0.001
+   * - sf_low_cold
+     - 315
+     - 6.83 / 19.2
+     - 25.6 / 48.9
+     - 0.00
+     - 5.7
+     - 0.001
+   * - fs_low_hot
+     - 264
+     - 6.11 / 15.9
+     - 22.0 / 40.0
+     - -0.11
+     - 7.3
+     - 0.069
+   * - fs_high_cold
+     - 352
+     - 7.76 / 21.3
+     - 28.9 / 51.9
+     - -0.05
+     - 8.1
+     - 0.007
+
+The pair keeps at least 204 mV across it, the Gm path stays above 21 MHz in the normal phase and
+39 MHz in the fast one, and the boost-end step is under 0.25 mV at every crossing. The park after
+the boost is shortest at ss_bcs_cold (3.5 ns).
+
 Power-down
 ----------
 
-The blocks' power-down currents add to about 1.8 uA at ff_low_hot (TIA 0.21, bias 0.05, limiters
-0.62 and 0.65, buffer 0.25 uA, run 1), against 5 uA. That corner leaks most among the crossings.
+The blocks' power-down currents add to about 2.0 uA at ff_low_hot (TIA 0.21, bias 0.05, limiters
+0.62 and 0.65, buffer 0.25 uA in run 1, offset loop 0.17 uA in run 2), against 5 uA. That corner
+leaks most among the crossings.

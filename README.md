@@ -39,8 +39,8 @@ blocks are simulated from their schematics with junction areas and estimated wir
 
 | Drawn cell | Size | Area |
 |---|---|---|
-| limiter1 | 221.5 x 266.6 um | 59,067 um2 |
-| limiter2 | 348.4 x 239.7 um | 83,517 um2 |
+| limiter1 | 333.8 x 68.1 um | 22,742 um2 |
+| limiter2 | 318.0 x 65.8 um | 20,942 um2 |
 
 ![limiter1](doc/limiter1_layout.png)
 
@@ -56,40 +56,47 @@ blocks are simulated from their schematics with junction areas and estimated wir
 
 ## Results
 
-All figures are on the schematic, from one `signoff run signoff/hemrx.toml` of this tree, at the
-typical corner (tt, 1.2 V, 27 C) and with the worst of the five corners beside it.
+Every receiver figure below comes from the receiver benches with limiter1 and limiter2 extracted
+from their layouts (capacitance only) and the other blocks on their schematics. The runs are
+`signoff sim signoff/hemrx.toml BENCH` at the five corners of this tree: ac and noise in run full1
+(before limiter1's layout was compacted, which cost that stage about 2% of its bandwidth), burst
+in runs burst_klu and burst_klu3, and the other benches in run rows3. The CI log prints the same
+table for each commit.
 
 | Figure | tt | Limit | Worst of the five corners |
 |---|---|---|---|
-| Bandwidth, photodiode to buffer output | 1.20 GHz | at least 1.0 GHz | 0.81 GHz at ss_hot, missed |
-| Mid-band transimpedance, differential | 32.7 kOhm | | |
-| Vertical eye, PRBS7 at 1.25 Gb/s | 289 mV | at least 200 mV | 227 mV at ff_cold |
-| Horizontal eye | 0.97 UI | at least 0.6 UI | 0.92 UI at ss_cold |
+| Bandwidth, photodiode to buffer output | 1.08 GHz | at least 1.0 GHz | 0.82 GHz at ss_hot, missed |
+| Mid-band transimpedance, differential | 38.8 kOhm | | 25.6 kOhm at ff_hot, 51.4 kOhm at ss_cold |
+| Vertical eye, PRBS7 at 1.25 Gb/s | 332 mV | at least 200 mV | 220 mV at ff_hot |
+| Horizontal eye | 0.95 UI | at least 0.6 UI | 0.91 UI at ss_hot |
 | Bit errors after wake-up | 0 | 0 | 0 |
-| Wake-up, enable to a settled eye | 353 ns | at most 500 ns | 353 ns at tt |
-| Settling time constant with data present | 58 ns | | |
-| Input-referred noise, 1 kHz to 1 GHz | 0.13 uA | at most 0.3 uA | 0.15 uA at ff_cold |
-| Supply power | 6.3 mW | at most 15 mW | |
-| Power-down current | | at most 5 uA at ff_hot | 6.5 uA at ff_hot, missed |
-| Offset loop time constant | 68 ns | 53 to 88 ns | 128 ns at ss_hot, missed |
-| Offset loop phase margin, normal and fast phase | 73 and 67 deg | at least 60 deg | 55.6 deg at ff_cold, missed |
-| TIA phase margin | 62 deg | at least 45 deg | 61 deg at ff_cold |
-| Ringing at Q setting 3 | 1.2% | at most 10% | 2.0% at ff_cold |
-| Bias start-up, from enable and from a supply ramp | 42 and 35 ns | at most 100 ns | 59 ns at ss_hot |
-| Largest limiter load drop | 259 mV | at most 250 mV at ss_cold | 261 mV at ss_cold, missed |
-| Smallest limiter load drop | 177 mV | at least 100 mV | 147 mV at ss_hot |
+| Wake-up, enable to a settled eye | 423 ns | at most 500 ns | never within 5 mV at ss_cold (-6.8 mV), missed |
+| Input-referred noise, 1 kHz to 1 GHz | 0.14 uA | at most 0.3 uA | 0.16 uA at ff_hot |
+| Supply power | 8.9 mW | at most 15 mW | |
+| Power-down current | | at most 5 uA at ff_hot | 2.24 uA at ff_hot |
+| Offset loop time constant | 67 ns | 53 to 88 ns | 45 ns at ff_cold and 129 ns at ss_hot, missed |
+| Offset loop phase margin, normal and fast phase | 87 and 85 deg | at least 60 deg | 82.8 deg at ff_cold |
+| Offset loop peaking over the open chain | 0.51 and 0.84 dB | at most 1 dB | 0.94 dB at ff_cold |
+| TIA phase margin | 57 deg | at least 45 deg | 56.9 deg at ff_cold |
+| Ringing at Q setting 3 | 5.1% | at most 10% | 9.3% at ff_hot |
+| Bias start-up, from enable and from a supply ramp | 39 and 39 ns | at most 100 ns | 63 ns at ss_cold |
+| Largest limiter load drop | 248 mV | at most 250 mV at ss_cold | 230 mV at ss_cold |
+| Smallest limiter load drop | 248 mV | at least 100 mV | 225 mV at ss_hot |
+| Load Vsd - Vdsat, limiter1 and limiter2 | 74 and 75 mV | at least 30 mV | 35 mV at ff_hot |
+| Q range, setting 3 less setting 0 | 0.22 and 0.18 dB | at least 1 dB at tt | missed |
 
-Over 8 mismatch samples at tt and 8 at ss_hot the vertical eye stays above 234 mV, but 5 of the
-16 samples do not settle within 5 mV. The transimpedance and the settling time constant are
-printed by the ac and burst benches without a row of their own.
+Each drawn stage alone (`signoff/limiters.toml`) passes DRC and LVS, and its largest load drop at
+ss_cold is 230 mV (limiter1) and 229 mV (limiter2) against 250 mV. The wake-up with mismatch, the
+wake-up with a three-sigma integrator offset, limiter2's tail saturation and a limit cycle of
+limiter2's drop servo while it is held switched are missed too. Every missed figure is listed
+with its reason in `signoff/pending`, which CI prints after every run. The offset loop's time
+constant is not trimmed.
 
-The plots in `doc/` (the transimpedance, the eye over the last 127 bits and the wake-up) are drawn by
-`make plots` from one ac run and one burst run at tt on the schematic.
+The plots `doc/ac_tt.png`, `doc/eye_tt.png` and `doc/wake_tt.png` come from `make plots` on an
+earlier tree, with the first cut of the offset loop and the limiters on their schematics, and are
+not redrawn yet. The layout pictures are drawn by `make layout_plots` from this tree.
 
 ![Eye at tt](doc/eye_tt.png)
-
-Rows that are not met yet, and parts not built yet, are listed with their figures in
-`signoff/pending`, which CI prints after every run.
 
 ## Running it
 
