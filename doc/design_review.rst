@@ -72,10 +72,10 @@ the run that covers it. Where a run is not built yet, the case is on the pending
        full-chain bench on the extracted limiters. A chain at 1.05 GHz on the schematic could lose
        10% to layout capacitance and still pass every check.
      - high
-     - Once limiter1 and limiter2 are drawn they get their layout keys in signoff/hemrx.toml, so the
-       ac bench and the bandwidth rows (1.0 GHz, stretch 1.3 GHz) run on the extracted limiters at
-       every corner. Not built yet.
-     - pending list (layout of both limiters).
+     - Both limiters are drawn, and their layout keys in signoff/hemrx.toml put the extracted
+       stages under every receiver bench at every corner. The chain reads 0.81 GHz at ss_hot
+       there, so the row is pending.
+     - ac bench (rows bandwidth and bandwidth_stretch) on the extracted limiters in CI.
    * - S2
      - The settled-offset budget does not add up. Three sigma of the integrator (2.4 mV) plus PRBS7's
        imbalance (2.4 mV at the smallest swing) leaves 0.2 mV of the 5 mV, and data in the limiting
@@ -159,14 +159,6 @@ the run that covers it. Where a run is not built yet, the case is on the pending
        the settling time constant with data.
      - ac bench (zt_kohm) and burst bench (settle_tau_ns) at every corner, buffer bench in
        crossing run 1.
-   * - R19
-     - limiter2 was benched into 25 fF where the buffer loads it with about 86 fF.
-     - high
-     - The limiter benches drive the real next stages (limiter1 into limiter2 and the buffer,
-       limiter2 into the buffer). The buffer's pair was halved to 30 um (59 to 68 fF at the
-       crossings), its tail set from a local rsil reference so that its gain rises where rsil is
-       low, and the TIA has a capacitor at the midpoint of Rf.
-     - limiter and buffer benches, ac bench at every corner, crossing run 1.
    * - R16
      - The normal phase of the wake-up budget was too short, and the first cut's boost end stepped
        the output by about 12 mV.
@@ -192,6 +184,14 @@ the run that covers it. Where a run is not built yet, the case is on the pending
        and every current made from the kit's devices is larger at ff. Three attempts are recorded
        in the design notes. A tau trim is not built.
      - ac bench at every corner (row loop_tau, pending), offset_loop bench (loop_pair_vds_mv).
+   * - R19
+     - limiter2 was benched into 25 fF where the buffer loads it with about 86 fF.
+     - high
+     - The limiter benches drive the real next stages (limiter1 into limiter2 and the buffer,
+       limiter2 into the buffer). The buffer's pair was halved to 30 um (59 to 68 fF at the
+       crossings), its tail set from a local rsil reference so that its gain rises where rsil is
+       low, and the TIA has a capacitor at the midpoint of Rf.
+     - limiter and buffer benches, ac bench at every corner, crossing run 1.
    * - R20
      - The settled offset is three systematic terms plus a random one that only an auto-zero at
        normal bias removes.

@@ -173,8 +173,8 @@ from the ac bench:
 - A capacitor at the midpoint of Rf, the buffer's pair halved to 30 um with its tail from an rsil
   reference, limiter2 on a 16 um pair, and the loop's peaking taken under 1 dB: 0.88 GHz at ss_hot
   and 0.95 GHz at ss_cold on the schematic limiters (1.17 GHz at tt).
-- Both limiters drawn: 0.82 GHz at ss_hot and 0.85 GHz at ss_cold (1.08 GHz at tt), with 18 to 24 fF
-  of extracted capacitance on each stage's outputs against 5 fF estimated.
+- Both limiters drawn: 0.81 GHz at ss_hot and 0.83 GHz at ss_cold (1.06 GHz at tt, CI run), with 18
+  to 24 fF of extracted capacitance on each stage's outputs against 5 fF estimated.
 
 At ss_hot the TIA alone gives 1.29 GHz and each drawn limiter 1.6 GHz, and limiter2's tail is out
 of saturation at ss. A smaller Rf buys bandwidth there only by losing the eye at ff_cold (236 mV

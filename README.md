@@ -57,16 +57,15 @@ blocks are simulated from their schematics with junction areas and estimated wir
 ## Results
 
 Every receiver figure below comes from the receiver benches with limiter1 and limiter2 extracted
-from their layouts (capacitance only) and the other blocks on their schematics. The runs are
-`signoff sim signoff/hemrx.toml BENCH` at the five corners of this tree: ac and noise in run full1
-(before limiter1's layout was compacted, which cost that stage about 2% of its bandwidth), burst
-in runs burst_klu and burst_klu3, and the other benches in run rows3. The CI log prints the same
-table for each commit.
+from their layouts (capacitance only) and the other blocks on their schematics. The ac and burst
+figures are from the CI run of this tree (`bash .ci/run` on a clean clone, 1907 s on 8 cores), the
+noise figures from an earlier `signoff run` before limiter1's layout was compacted, and the others
+from `signoff sim signoff/hemrx.toml BENCH` at the five corners of this tree (run rows3).
 
 | Figure | tt | Limit | Worst of the five corners |
 |---|---|---|---|
-| Bandwidth, photodiode to buffer output | 1.08 GHz | at least 1.0 GHz | 0.82 GHz at ss_hot, missed |
-| Mid-band transimpedance, differential | 38.8 kOhm | | 25.6 kOhm at ff_hot, 51.4 kOhm at ss_cold |
+| Bandwidth, photodiode to buffer output | 1.06 GHz | at least 1.0 GHz | 0.81 GHz at ss_hot, missed |
+| Mid-band transimpedance, differential | 38.7 kOhm | | 25.6 kOhm at ff_hot, 51.3 kOhm at ss_cold |
 | Vertical eye, PRBS7 at 1.25 Gb/s | 332 mV | at least 200 mV | 220 mV at ff_hot |
 | Horizontal eye | 0.95 UI | at least 0.6 UI | 0.91 UI at ss_hot |
 | Bit errors after wake-up | 0 | 0 | 0 |
