@@ -213,3 +213,13 @@ Benches
 - ``meas`` in a control block does not take ``par()``. The headroom bench builds each difference
   with ``let`` first.
 - ``tran`` in a control block does not evaluate braces, so the burst bench names its stop time.
+- On the extracted limiters a 760 ns burst run took 14 to 18 minutes with the default solver, 6 to 14
+  times the schematic's, and two runs passed the bench's 20-minute limit (``signoff run`` on this
+  tree, killed). Magic's netlist holds one MOS a finger and about 900 coupling capacitors a stage.
+  Merging the fingers did not help (a 250 ns run at tt took 10 minutes either way). KLU factors that
+  matrix about five times faster, so every transient bench now sets ``.option klu`` (burst at tt in
+  about 6 minutes, eye and wake-up within 1% of the default solver's). The noise bench keeps the
+  default, since KLU breaks ``.noise``.
+- The drawn-stage configuration failed its load-drop rows with the figure met, because the limiter
+  benches held the bias cell and the buffer, which have no layout. Those two are now included by
+  the benches as surroundings, and the configuration lists the limiters only.

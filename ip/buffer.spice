@@ -2,7 +2,7 @@
 
 * ENABLE
 XMie en_loc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; local inverter
-XMip en_loc enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMip en_loc enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; local inverter, twice the NMOS
 
 * VGS OVER RSIL
 * The tail copies Vgs(XMgs) over XRgs. It does not follow vdd, and it rises where rsil is low by about
@@ -12,7 +12,7 @@ XMip en_loc enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u p
 XMkick sense enb vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; a few uA
 XMgs sense gate vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; 0.60 to 0.64 V over corners
 XMsense sense sense vss vss sg13_lv_nmos w=2.5u l=0.5u ng=5 as=0.75p ad=0.75p ps=5.6u pd=5.6u ; 1.25 times XMdrive
-XMdrive mirror sense vss vss sg13_lv_nmos w=2u l=0.5u ng=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMdrive mirror sense vss vss sg13_lv_nmos w=2u l=0.5u ng=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; one unit, drives the PMOS mirror
 XRgs gate vss vss rsil w=0.5u l=740u b=0 ; 10.2 kOhm, 61 uA at tt
 XMp1 mirror mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; mirror diode
 XMp2 gate mirror vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; feeds XRgs
@@ -39,7 +39,7 @@ XRn vdd outn vss rsil w=2u l=75u b=0 ; matches XRp
 
 * POWER-DOWN
 XMoff_mirror mirror en_loc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; mirror gates to vdd
-XMoff_sense sense enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMoff_sense sense enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; minimum switch, off while enabled
 XMoff_ref ref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; tail gate to vss
 
 * WIRES
