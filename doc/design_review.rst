@@ -284,3 +284,8 @@ the run that covers it. Where a run is not built yet, the case is on the pending
      - low
      - Not mended. The comment gives the corner range.
      - offset_loop bench (park_ns at every corner).
+   * - E1
+     - Eye 166.9 mV at ff, 1.08 V, 100 C. The drop follows vdd, so the stages lose gain.
+     - high
+     - Not mended. More drop at 1.08 V breaks ringing at ss_hot and ff_hot.
+     - burst bench, row eye_height_fast_low_supply, pending.

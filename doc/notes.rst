@@ -180,6 +180,57 @@ At ss_hot the TIA alone gives 1.29 GHz and each drawn limiter 1.6 GHz, and limit
 of saturation at ss. A smaller Rf buys bandwidth there only by losing the eye at ff_cold (236 mV
 now), where the chain's Zt is lowest, so the row stays pending.
 
+Vertical eye at 1.08 V
+----------------------
+
+With fast devices at 1.08 V the eye misses its 200 mV row. The burst bench reads 166.9 mV at ff,
+1.08 V, 100 C with the limiters extracted (row eye_height_fast_low_supply), and 166.2 mV at 100 C
+and 183.7 mV at 0 C with the limiters on their schematics. The same devices at 1.32 V give 220 and
+236 mV (CI run). The chain does not limit at 10 uA peak-to-peak where its gain is lowest, so the
+eye follows its transimpedance, 19.4 kOhm at ff, 1.08 V, 100 C against 25.6 kOhm at ff_hot (ac
+bench).
+
+Every stage loses gain at the low supply (limiter and buffer benches at ff_hot with vdd at 1.08 and
+1.32 V, limiters extracted). limiter1 gives 1.96 against 2.12 at setting 2, limiter2 2.13 against
+2.32, and the buffer 1.71 against 1.84. The drop target is 0.21 of vdd, so the bleed's Vsd falls
+with the supply while its current falls less, and the load keeps 2.4 mV of saturation margin. The
+buffer's supply current falls from 2.38 to 2.05 mA.
+
+The drop sets the chain's gain, and it is held from both sides. With the target set by an ideal
+source on a scratch copy (ac and stability benches, schematic), Zt at ff, 1.08 V, 100 C reads 18.8,
+25.1 and 30.5 kOhm for targets 0.22, 0.25 and 0.28 V below vdd. The ringing at Q setting 3 rises
+with the drop, about 2% per 10 mV at ss_hot (5.3% at 228 mV, 7.7% at 241 mV, 11.4% at 260 mV), and
+the extracted stages add 2.4% at ss_hot and 2.9% at ff_hot (7.75% and 9.26% on the stability bench
+against the schematic's 5.3% and 6.3%). So the drop can rise by about 10 mV at ss_hot and by
+nothing at ff_hot. The locked 250 mV caps it at ss_cold, limiter2's tail keeps 30 mV at tt only up
+to about 265 mV, and the offset loop peaks by 0.94 dB at ff_cold against 1 dB, which more gain at
+ff_cold would exceed. The eye at ff, 1.08 V needs a drop of about 240 mV against 219 mV now.
+
+Three attempts, on scratch copies that are not kept:
+
+- Attempt 1, the target set by a bias current through rsil (two units of the stage's 20 uA
+  reference into 5.6 kOhm from vdd), so that the drop no longer follows the supply: Zt 33.7 kOhm at
+  ff, 1.08 V, 100 C and 26.5 kOhm at 0 C (ac bench, schematic). The current through rsil rises
+  about 26% from 0 to 100 C, so the drop reached 336 mV at ff_hot and 268 mV at ss_hot, and the
+  ringing 17.2% and 12.4% (stability bench, schematic).
+- Attempt 2, the target from a divider at 0.18 of vdd with 20 uA of the stage's reference drawn
+  from its tap (2.5 kOhm seen there), and the TIA's midpoint capacitor removed for ringing margin:
+  eye 222.3 mV at ff, 1.08 V, 100 C and 225.9 mV at 0 C (burst bench, schematic limiters). The
+  ringing read 10.4% at ff_hot and 8.8% at ss_hot on the schematic, about 13% and 11% once
+  extracted, the loop peaked by 1.07 dB at ff_cold and limiter2's tail kept 28.8 mV at tt, so
+  four rows that hold now would be lost.
+- Attempt 3, the buffer's reference loop with its NMOS at L = 2 um to cut its supply coefficient:
+  buffer gain 1.74 against 1.71 at ff_hot, 1.08 V (buffer bench), with start-up stretched from 15
+  to 22 ns.
+
+A drop made of a vdd fraction and a bias current through rsil moves with supply and temperature
+together from ss_hot to ff_hot, so at ff, 1.08 V it can rise above the drop at ss_hot only through
+the current's process spread (about 12%), which brings the current's 26% rise over temperature
+with it and lowers the drop at ff, 1.08 V, 0 C. Meeting the eye while the ringing and peaking rows
+hold needs a drop reference that is flat over temperature and process within about 5 mV and rises
+about 0.1 V per volt of supply, or less peaking at Q setting 3. Neither is built, so the tree keeps
+the 0.21 of vdd divider and the row stays on the pending list with 166.9 mV.
+
 Layout
 ------
 

@@ -67,6 +67,7 @@ from `signoff sim signoff/hemrx.toml BENCH` at the five corners of this tree (ru
 | Bandwidth, photodiode to buffer output | 1.06 GHz | at least 1.0 GHz | 0.81 GHz at ss_hot, missed |
 | Mid-band transimpedance, differential | 38.7 kOhm | | 25.6 kOhm at ff_hot, 51.3 kOhm at ss_cold |
 | Vertical eye, PRBS7 at 1.25 Gb/s | 332 mV | at least 200 mV | 220 mV at ff_hot |
+| Vertical eye, fast devices at 1.08 V | | at least 200 mV | 166.9 mV at ff, 1.08 V, 100 C, missed |
 | Horizontal eye | 0.95 UI | at least 0.6 UI | 0.91 UI at ss_hot |
 | Bit errors after wake-up | 0 | 0 | 0 |
 | Wake-up, enable to a settled eye | 423 ns | at most 500 ns | never within 5 mV at ss_cold (-6.8 mV), missed |
@@ -83,6 +84,10 @@ from `signoff sim signoff/hemrx.toml BENCH` at the five corners of this tree (ru
 | Smallest limiter load drop | 248 mV | at least 100 mV | 225 mV at ss_hot |
 | Load Vsd - Vdsat, limiter1 and limiter2 | 74 and 75 mV | at least 30 mV | 35 mV at ff_hot |
 | Q range, setting 3 less setting 0 | 0.22 and 0.18 dB | at least 1 dB at tt | missed |
+
+The row for fast devices at 1.08 V runs the burst bench at ff_hot and ff_cold with the supply at
+1.08 V. Its figure is from `signoff sim signoff/hemrx.toml burst --corner ff_hot --at vdd=1.08` on
+this tree.
 
 Each drawn stage alone (`signoff/limiters.toml`) passes DRC and LVS, and its largest load drop at
 ss_cold is 230 mV (limiter1) and 229 mV (limiter2) against 250 mV. The wake-up with mismatch, the
