@@ -225,16 +225,16 @@ Three attempts, on scratch copies that are not kept:
 
 A drop made of a vdd fraction and a bias current through rsil moves with supply and temperature
 together from ss_hot to ff_hot, so at ff, 1.08 V it can rise above the drop at ss_hot only through
-the current's process spread (about 12%), which brings the current's 26% rise over temperature
-with it and lowers the drop at ff, 1.08 V, 0 C. An ideal target on a scratch copy, flat over
-process and temperature at 240 mV below vdd at 1.08 V and rising 0.1 V per volt of supply, gives
-23.0 kOhm at ff, 1.08 V, 100 C, an eye of about 198 mV at the chain's 8.6 mV per kOhm, and 23.7
-kOhm at ff_hot against 25.6 kOhm now, while ss_cold rings 8.2% on the schematic (ac and stability
-benches). At equal drop the chain's gain is 2.2 times higher at ss than at ff (52.0 kOhm at ss_hot
-against 23.0 kOhm at ff_hot, both at 1.08 V with the same target), from rsil in the TIA's Rf and the lower
-stage currents at ss. The ringing at the slow corners and the eye at the fast ones leave the drop
-no window, so the tree keeps the 0.21 of vdd divider and the row stays on the pending list with
-166.9 mV. Meeting it needs the chain's process spread narrowed.
+the current's process spread (about 12%), which brings the current's 26% rise over temperature with
+it and lowers the drop at ff, 1.08 V, 0 C. An ideal target on a scratch copy, flat over process and
+temperature at 240 mV below vdd at 1.08 V and rising 0.1 V per volt of supply, gives 23.0 kOhm at
+ff, 1.08 V, 100 C, an eye of about 198 mV at the chain's 8.6 mV per kOhm, and 23.7 kOhm at ff_hot
+against 25.6 kOhm now, while ss_cold rings 8.2% on the schematic (ac and stability benches). At
+equal drop the chain's gain is 2.2 times higher at ss than at ff (52.0 kOhm at ss_hot against 23.0
+kOhm at ff_hot, both at 1.08 V with the same target), from rsil in the TIA's Rf and the lower stage
+currents at ss. The ringing at the slow corners and the eye at the fast ones leave the drop no
+window, so the tree keeps the 0.21 of vdd divider and the row stays on the pending list with 166.9
+mV. Meeting it needs the chain's process spread narrowed.
 
 Layout
 ------
