@@ -285,7 +285,8 @@ the run that covers it. Where a run is not built yet, the case is on the pending
      - Not mended. The comment gives the corner range.
      - offset_loop bench (park_ns at every corner).
    * - E1
-     - Eye 166.9 mV at ff, 1.08 V, 100 C. The drop follows vdd, so the stages lose gain.
+     - Eye 103.7 to 166.9 mV with fast devices at 1.08 V. The drop follows vdd, so the stages
+       lose gain.
      - high
      - Not mended. More drop at 1.08 V breaks ringing at ss_hot and ff_hot.
      - burst bench, row eye_height_fast_low_supply, pending.

@@ -183,9 +183,12 @@ now), where the chain's Zt is lowest, so the row stays pending.
 Vertical eye at 1.08 V
 ----------------------
 
-With fast devices at 1.08 V the eye misses its 200 mV row. The burst bench reads 166.9 mV at ff,
-1.08 V, 100 C with the limiters extracted (row eye_height_fast_low_supply), and 166.2 mV at 100 C
-and 183.7 mV at 0 C with the limiters on their schematics. The same devices at 1.32 V give 220 and
+With fast devices at 1.08 V the eye misses its 200 mV row. With the limiters extracted the burst
+bench reads 166.9 mV at ff, 1.08 V, 100 C and 103.7 mV at 0 C (row eye_height_fast_low_supply, CI
+run). At 0 C the loop settles fast enough that wake-up reads 51 ns, the first bit that the eye
+measurement's centred 127-bit offset window defines, so the eye takes in bits that are still
+settling. The last 127 bits of that run open about 193 mV. On the schematic limiters the bench
+reads 166.2 mV at 100 C and 183.7 mV at 0 C. The same devices at 1.32 V give 220 and
 236 mV (CI run). The chain does not limit at 10 uA peak-to-peak where its gain is lowest, so the
 eye follows its transimpedance, 19.4 kOhm at ff, 1.08 V, 100 C against 25.6 kOhm at ff_hot (ac
 bench).

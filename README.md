@@ -58,7 +58,7 @@ blocks are simulated from their schematics with junction areas and estimated wir
 
 Every receiver figure below comes from the receiver benches with limiter1 and limiter2 extracted
 from their layouts (capacitance only) and the other blocks on their schematics. The ac and burst
-figures are from the CI run of this tree (`bash .ci/run` on a clean clone, 1907 s on 8 cores), the
+figures are from the CI run of this tree (`bash .ci/run` on a clean clone, 2052 s on 8 cores), the
 noise figures from an earlier `signoff run` before limiter1's layout was compacted, and the others
 from `signoff sim signoff/hemrx.toml BENCH` at the five corners of this tree (run rows3).
 
@@ -67,7 +67,7 @@ from `signoff sim signoff/hemrx.toml BENCH` at the five corners of this tree (ru
 | Bandwidth, photodiode to buffer output | 1.06 GHz | at least 1.0 GHz | 0.81 GHz at ss_hot, missed |
 | Mid-band transimpedance, differential | 38.7 kOhm | | 25.6 kOhm at ff_hot, 51.3 kOhm at ss_cold |
 | Vertical eye, PRBS7 at 1.25 Gb/s | 332 mV | at least 200 mV | 220 mV at ff_hot |
-| Vertical eye, fast devices at 1.08 V | | at least 200 mV | 166.9 mV at ff, 1.08 V, 100 C, missed |
+| Vertical eye, fast devices at 1.08 V | | at least 200 mV | 103.7 mV at ff, 1.08 V, 0 C (166.9 mV at 100 C), missed |
 | Horizontal eye | 0.95 UI | at least 0.6 UI | 0.91 UI at ss_hot |
 | Bit errors after wake-up | 0 | 0 | 0 |
 | Wake-up, enable to a settled eye | 423 ns | at most 500 ns | never within 5 mV at ss_cold (-6.8 mV), missed |
@@ -86,8 +86,8 @@ from `signoff sim signoff/hemrx.toml BENCH` at the five corners of this tree (ru
 | Q range, setting 3 less setting 0 | 0.22 and 0.18 dB | at least 1 dB at tt | missed |
 
 The row for fast devices at 1.08 V runs the burst bench at ff_hot and ff_cold with the supply at
-1.08 V. Its figure is from `signoff sim signoff/hemrx.toml burst --corner ff_hot --at vdd=1.08` on
-this tree.
+1.08 V, in the same CI run. At 0 C wake-up reads 51 ns, so the eye takes in bits that are still
+settling, and the last 127 bits of that run open about 193 mV.
 
 Each drawn stage alone (`signoff/limiters.toml`) passes DRC and LVS, and its largest load drop at
 ss_cold is 230 mV (limiter1) and 229 mV (limiter2) against 250 mV. The wake-up with mismatch, the
