@@ -86,8 +86,7 @@ from `signoff sim signoff/hemrx.toml BENCH` at the five corners of this tree (ru
 | Q range, setting 3 less setting 0 | 0.22 and 0.18 dB | at least 1 dB at tt | missed |
 
 The row for fast devices at 1.08 V runs the burst bench at ff_hot and ff_cold with the supply at
-1.08 V, in the same CI run. At 0 C wake-up reads 51 ns, so the eye takes in bits that are still
-settling, and the last 127 bits of that run open about 193 mV.
+1.08 V, in the same CI run. The design notes give its cause and the attempts on it.
 
 Each drawn stage alone (`signoff/limiters.toml`) passes DRC and LVS, and its largest load drop at
 ss_cold is 230 mV (limiter1) and 229 mV (limiter2) against 250 mV. The wake-up with mismatch, the
