@@ -50,7 +50,7 @@ blocks are simulated from their schematics with junction areas and estimated wir
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, 0 to 100 C |
 | iin | input | photodiode anode |
-| en | input | 1 receives, 0 is power-down |
+| en | input | 1 receives, 0 is power-down. Raise en only after vdd has settled. The offset loop's preset and fast phase are timed from the rising edge of en, so with en held high through a slow supply ramp the output offset stays far outside 5 mV for microseconds after the supply settles at the slow corners. |
 | q1, q0 | input | Q setting 0 to 3 (2 q1 + q0), default 2 |
 | outp, outn | output | CML data to the CDR, 100 fF per side; light is outp high |
 
