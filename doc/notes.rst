@@ -196,8 +196,9 @@ bench).
 Every stage loses gain at the low supply (limiter and buffer benches at ff_hot with vdd at 1.08 and
 1.32 V, limiters extracted). limiter1 gives 1.96 against 2.12 at setting 2, limiter2 2.13 against
 2.32, and the buffer 1.71 against 1.84. The drop target is 0.21 of vdd, so the bleed's Vsd falls
-with the supply while its current falls less, and the load keeps 2.4 mV of saturation margin. The
-buffer's supply current falls from 2.38 to 2.05 mA.
+with the supply while its current falls less, and the loads keep only 2.6 mV (limiter1) and 6.5 mV
+(limiter2) of saturation margin at ff, 1.08 V, 100 C (crossing run 1). The buffer's supply current
+falls from 2.38 to 2.05 mA.
 
 The drop sets the chain's gain, and it is held from both sides. With the target set by an ideal
 source on a scratch copy (ac and stability benches, schematic), Zt at ff, 1.08 V, 100 C reads 18.8,
@@ -236,8 +237,8 @@ against 25.6 kOhm now, while ss_cold rings 8.2% on the schematic (ac and stabili
 equal drop the chain's gain is 2.2 times higher at ss than at ff (52.0 kOhm at ss_hot against 23.0
 kOhm at ff_hot, both at 1.08 V with the same target), from rsil in the TIA's Rf and the lower stage
 currents at ss. The ringing at the slow corners and the eye at the fast ones leave the drop no
-window, so the tree keeps the 0.21 of vdd divider and the row stays on the pending list with 166.9
-mV. Meeting it needs the chain's process spread narrowed.
+window, so the tree keeps the 0.21 of vdd divider and the row stays on the pending list with 103.7
+mV at 0 C and 166.9 mV at 100 C. Meeting it needs the chain's process spread narrowed.
 
 Layout
 ------
